@@ -34,7 +34,8 @@ XPC VCAS pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XPT VBT pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCAS DIODE
-* Narrow long diode sets VCAS near VGS(cascode) + 0.42 V, leaving the unit source out of triode at ss_hot
+* Narrow long diode meant to set VCAS near VGS(cascode) + 0.42 V. It gives 1.60 V at tt, too high, and is to be
+* resized from the gm/ID table (doc/notes/vcas-level.md)
 XVC VCAS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VBT DIODE

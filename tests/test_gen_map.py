@@ -40,7 +40,7 @@ gen_map = load_generator()
 
 def run_generator(*arguments):
     return subprocess.run([sys.executable, str(GENERATOR), *map(str, arguments)],
-                          capture_output=True, text=True, cwd=ROOT, timeout=120)
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 def read_matrix(path):

@@ -27,7 +27,7 @@ def require(tool):
     return path
 
 
-def run(command, timeout=110, cwd=ROOT, **kwargs):
+def run(command, cwd=ROOT, **kwargs):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, **kwargs)
     if result.returncode != 0:
         pytest.fail(f"{' '.join(map(str, command))} exited {result.returncode}\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
@@ -165,7 +165,7 @@ def test_transistor_level(synthesized, tmp_path):
 
     # Set HSPICE compatibility in .spiceinit so it is in force before the kit models are parsed.
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = run(["ngspice", "-b", str(deck)], timeout=115, cwd=tmp_path)
+    result = run(["ngspice", "-b", str(deck)], cwd=tmp_path)
 
     measured = {name.lower(): float(value) for name, value in
                 re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)}

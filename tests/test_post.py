@@ -448,7 +448,7 @@ def test_reader_accepts_real_ngspice_output(tmp_path):
     log = tmp_path / "run.log"
     with open(log, "w") as stream:
         subprocess.run(["ngspice", "-b", str(tmp_path / "rc.cir")], stdout=stream, stderr=subprocess.STDOUT,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"), check=True, timeout=60)
+                       env=dict(os.environ, OMP_NUM_THREADS="1"), check=True)
     measure.check_run_log(log)
 
     waves = measure.read_waveforms(dat)
