@@ -7,19 +7,23 @@ BINARY = 4
 MIDSCALE_SET = 32          # thermometer bits that reset to 1 for code 512
 WIRE_FF = {"out": 200, "gate": 10, "ck": 300, "ckb": 150}
 
+# Switch pair width in um by weight. The binary widths hold each common node within 3 mV of a unary one at tt
+# and ss_hot, code 1023; at 0.5 um per LSB the B0 node sat 78 mV low and its cascode left triode margin at ss_hot.
+SWITCH_WIDTH = {16: 8.0, 8: 4.6, 4: 2.6, 2: 1.5, 1: 0.92}
+BUSES = " ".join(f"S{k}" for k in range(1, UNARY + 1)) + " B3 B2 B1 B0 BD"
+
 
 def lines_of_top():
     data = " ".join(f"D{bit}" for bit in range(10))
     therm = " ".join(f"T{k}" for k in range(1, UNARY + 1))
     lsb = " ".join(f"L{bit}" for bit in range(BINARY))
-    buses = " ".join(f"S{k}" for k in range(1, UNARY + 1)) + " B3 B2 B1 B0 BD"
 
     out = ["* dac_top, written by scripts/gen_top.py", ""]
     out.append(f".subckt dac_top AVDD AVSS DVDD DVSS IREF CLKP CLKN {data} RST_N OUTP OUTN")
 
     out += ["", "* BIAS, ARRAY, CLOCK, LOGIC"]
     out.append("XBIAS IREF VBN VCAS VBT AVDD AVSS dac_bias")
-    out.append(f"XARRAY {buses} VBN VCAS AVSS dac_array")
+    out.append(f"XARRAY {BUSES} VBN VCAS AVSS dac_array")
     out.append("XCLK CLKP CLKN VBT CK CKB AVDD AVSS dac_clkbuf")
     out.append(f"XLOGIC CKB RST_N {data} {therm} {lsb} DVDD DVSS dac_logic")
 
@@ -27,16 +31,16 @@ def lines_of_top():
     for k in range(1, UNARY + 1):
         set_pin, clear_pin = ("RST_N", "AVDD") if k <= MIDSCALE_SET else ("AVDD", "RST_N")
         out.append(f"XL{k} T{k} CK {set_pin} {clear_pin} GP{k} GN{k} AVDD AVSS dac_latch")
-        out.append(f"XSW{k} S{k} OUTP OUTN GP{k} GN{k} AVSS dac_switch weight=16")
+        out.append(f"XSW{k} S{k} OUTP OUTN GP{k} GN{k} AVSS dac_switch w={SWITCH_WIDTH[16]:g}")
 
     out += ["", "* BINARY LATCHES AND SWITCHES"]
     for bit in range(BINARY):
         out.append(f"XLB{bit} L{bit} CK AVDD RST_N GPB{bit} GNB{bit} AVDD AVSS dac_latch")
-        out.append(f"XSWB{bit} B{bit} OUTP OUTN GPB{bit} GNB{bit} AVSS dac_switch weight={2 ** bit}")
+        out.append(f"XSWB{bit} B{bit} OUTP OUTN GPB{bit} GNB{bit} AVSS dac_switch w={SWITCH_WIDTH[2 ** bit]:g}")
 
     out += ["", "* DUMMY ELEMENT"]
     out.append("* BD keeps its bus at a switch's common-node voltage and dumps its current to AVDD")
-    out.append("XSWD BD AVDD AVDD AVDD AVDD AVSS dac_switch weight=1")
+    out.append(f"XSWD BD AVDD AVDD AVDD AVDD AVSS dac_switch w={SWITCH_WIDTH[1]:g}")
 
     out += ["", "* OUTPUT LOADS", "XLOAD OUTP OUTN AVDD AVSS dac_load"]
 
@@ -53,11 +57,41 @@ def lines_of_top():
     return out
 
 
+def lines_of_core():
+    out = ["* DC core of the benches, written by scripts/gen_top.py", ""]
+    out += ["* BIAS AND ARRAY"]
+    out.append("XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias")
+    out.append(f"XARRAY {BUSES} VBN VCAS 0 dac_array")
+    out.append("VAVDD AVDD 0 {vdd}")
+    out.append("IREF AVDD IREF 78.2u")
+    out.append("RREF AVDD IREF 1G")
+    out.append("CTAIL VBT 0 1p")
+
+    out += ["", "* SWITCHES", "* Group a (S1 to S32 and B0) steers to OUTP at mid-scale, group b (S33 to S63, B1 to B3) to OUTN"]
+    for k in range(1, UNARY + 1):
+        group = "a" if k <= MIDSCALE_SET else "b"
+        out.append(f"XSW{k} S{k} outp_sw outn_sw g{group}p g{group}n 0 dac_switch w={SWITCH_WIDTH[16]:g}")
+    for bit in range(BINARY):
+        group = "a" if bit == 0 else "b"
+        bus = "b0_sw" if bit == 0 else f"B{bit}"
+        out.append(f"XSWB{bit} {bus} outp_sw outn_sw g{group}p g{group}n 0 dac_switch w={SWITCH_WIDTH[2 ** bit]:g}")
+    out.append(f"XSWD BD AVDD AVDD AVDD AVDD 0 dac_switch w={SWITCH_WIDTH[1]:g}")
+
+    out += ["", "* AMMETERS AND LOAD", "* Positive for current sunk through the switch drains and through the single element B0"]
+    out.append("VMP OUTP outp_sw 0")
+    out.append("VMN OUTN outn_sw 0")
+    out.append("VMB0 b0_sw B0 0")
+    out.append("XLOAD OUTP OUTN AVDD 0 dac_load")
+    return out + [""]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="src/dac_top.spice")
+    parser.add_argument("--core", default="benches/core.inc")
     args = parser.parse_args()
     Path(args.out).write_text("\n".join(lines_of_top()))
+    Path(args.core).write_text("\n".join(lines_of_core()))
 
 
 if __name__ == "__main__":

@@ -34,18 +34,52 @@ XPC VCAS pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XPT VBT pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCAS DIODE
-* Narrow long diode meant to set VCAS near VGS(cascode) + 0.42 V. It gives 1.60 V at tt, too high, and is to be
-* resized from the gm/ID table (doc/notes/vcas-level.md)
-XVC VCAS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Narrow and long at 2 x I_LSB so it adds the unit source's Vdsat and a margin to a cascode VGS: VCAS 1.13 to
+* 1.24 V over the corners leaves every unit source 113 to 206 mV and every cascode 104 to 480 mV above Vdsat.
+* Near the edge of saturation the unit source's Cgd couples its drain into VBN, so the source is given more than
+* the 50 mV floor. 0.95 um2 holds the diode's own offset near 3.5 mV
+XVC VCAS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.63 l=1.5 ad=0.183 as=0.183 pd=1.84 ps=1.84
 
 * VBT DIODE
 * Tail reference of the clock receiver at 1/10 of its width, low Vdsat
 XVT VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECOUPLING
+* A code step moves every switch common node by about 18 mV through the switch's DIBL. The cascodes' Cgd puts
+* that charge on VCAS, and the unit drains follow VCAS into VBN. 80 pF on VCAS and 33 pF on VBN hold the kick
+* at the first settled sample to 0.5 mV and 15 uV at ss_hot
 XDN1 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDN2 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN3 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN4 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN5 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN6 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN7 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN8 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN9 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN10 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDC1 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDC2 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDC3 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC4 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC5 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC6 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC7 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC8 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC9 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC10 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC11 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC12 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC13 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC14 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC15 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC16 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC17 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC18 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC19 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC20 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC21 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC22 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC23 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDC24 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 .ends dac_bias

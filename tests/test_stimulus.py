@@ -82,10 +82,11 @@ def test_settle_sequence():
 
 def test_whole_sequence():
     codes = stimulus.whole_codes()
-    assert len(codes) == 64 == len(set(codes))
+    assert len(codes) == 24 == len(set(codes))
     assert 0 in codes and 1023 in codes
     assert all(0 <= code <= 1023 for code in codes)
-    for low in (255, 511, 767):
+    assert all(1 << bit in codes for bit in range(10))
+    for low in (15, 127, 255, 511, 767, 1007):
         assert codes[codes.index(low) + 1] == low + 1
     assert codes == stimulus.whole_codes()
     assert codes != sorted(codes)
@@ -100,7 +101,7 @@ def test_codes_file_timing(bench):
     assert [int(row[1]) for row in rows] == codes
     for j, (word, code, edge, sample) in enumerate(rows):
         assert word == j
-        assert edge == pytest.approx(10 * (8 + j) + 5)
+        assert edge == pytest.approx(10 * (4 + j) + 5)
         assert sample == pytest.approx(edge + 9.5)
     assert stop == pytest.approx(rows[-1][3] + 1)
 
@@ -122,11 +123,11 @@ def test_include_drives_each_word(bench):
         assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
 
     rst = sources["RST"]["points"]
-    assert not level_at(rst, 62.4) and level_at(rst, 62.6)
-    assert [p for p in rst if 0 < p[0] < stop] == [(62.5, False), (pytest.approx(62.6), True)]
+    assert not level_at(rst, 22.4) and level_at(rst, 22.6)
+    assert [p for p in rst if 0 < p[0] < stop] == [(22.5, False), (pytest.approx(22.6), True)]
 
     for j, code in enumerate(codes):
-        start = 10 * (6 + j) + 5 + 1
+        start = 10 * (2 + j) + 5 + 1
         assert rows[j][2] == start + 19
         for bit in range(10):
             points = sources[f"D{bit}"]["points"]
@@ -137,6 +138,14 @@ def test_include_drives_each_word(bench):
     for bit in range(10):
         changes = sources[f"D{bit}"]["points"][1:-1]
         for (t0, level0), (t1, level1) in zip(changes[0::2], changes[1::2]):
-            assert (t0 - 66) % 10 == pytest.approx(0)
+            assert (t0 - 26) % 10 == pytest.approx(0)
             assert t1 - t0 == pytest.approx(0.1)
             assert level0 != level1
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_deck_stops_after_last_sample(bench):
+    _, stop = read_codes(stimulus.generate()[f"{bench}.codes"])
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    stops = re.findall(r"^tran\s+\S+\s+(\S+)n\s*$", deck, re.MULTILINE)
+    assert stops == [f"{stop:g}"], f"{bench}.sp must run to {stop:g} ns"

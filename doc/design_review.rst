@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was drawn, and again after the first circuit was measured. A third set of cases came from a review of the specification and the plan. Each row gives the failing case, its severity, the fix (or why there is none), the test or run that covers it, and the result in the current tree. Figures come from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - 1
+     - Sequential switching taken in row-major order needs a row gradient about 4.5 times steeper than a column gradient for the same 4 LSB, and the scheme's residue for such seeds alone passes 0.5 LSB.
+     - serious
+     - Sequential order follows each seed's own gradient axis. The row-major reading is printed for information.
+     - Model bench, gradient-only 99th percentile over 500 seeds.
+     - Open. The model is not built yet (pending ``model``).
+   * - 2
+     - A latch crossing turned low turns both switches off for a moment, but the output still settles inside 8 ns, so the settling row cannot catch it.
+     - serious
+     - Replaced by C6. The settle bench prints ``settle.common_node_min_v`` for information.
+     - Settle bench at every corner.
+     - Printed: 0.839 V at tt, 0.592 V at ss_cold, 0.647 V at ss_hot, 1.083 V at ff_hot. The crossing bench of C6 is not built yet.
+   * - 3
+     - Judging samples against an ideal line makes the resistor spread look like nonlinearity. A 10 Mohm shunt on IREF steals 0.57 LSB.
+     - serious
+     - Every figure is taken against the endpoint line of V(OUTN) - V(OUTP). IREF has 1 Gohm and 1 pF in parallel.
+     - Post-script tests (gain plus offset gives zero, a known bow gives that bow). Whole bench with codes 0 and 1023.
+     - Met. Tests pass, the whole bench prints its endpoint LSB.
+   * - 4
+     - Cross-coupled latches without a reset leave the operating point metastable and kick VBN for about 0.4 us.
+     - serious
+     - RST_N sets or clears every latch and the logic to mid-scale. Each transient bench holds RST_N low through the operating point and two clock periods, and refuses a transient-start fallback, a stepping failure or a bias kick beyond its bound.
+     - Log and kick checks in every transient post script, with tests on synthetic logs and waveforms.
+     - Met. No bench reported a fallback or stepping failure, at any corner. The case with RST_N released at time zero, which the bench must refuse, is not run yet (pending).
+   * - 5
+     - Headroom is worst at ss, 1.62 V and 85 C, which no planned corner covered.
+     - serious
+     - Fourth corner ss_hot, locked for every row.
+     - Staircase and settle rows at ss_hot, bias bench at ss_hot.
+     - Met. Staircase 0.032 LSB and settling 1.81 ns at ss_hot.
+   * - 6a
+     - The clock receiver's tail on VBN would load the array's bias.
+     - minor
+     - Own leg, VBT.
+     - VBN kick printed by every transient bench.
+     - Met.
+   * - 6b
+     - Binary and unary drivers see different gate loads, so the binary bits switch at another instant.
+     - minor
+     - Every switch gate padded to 17 units.
+     - ``settle.gate_cross_spread_ps`` (switches 32, B0, B3).
+     - Printed: 56 ps at tt, 124 ps at ss_cold, 79 ps at ss_hot, 32 ps at ff_hot.
+   * - 6c
+     - "1 ns clock to output" is wrong for set flops at the slow corner.
+     - minor
+     - A 4 ns window from CKB rising to the latch inputs.
+     - Flow setup and hold rows.
+     - Open. The flow is not built yet (pending).
+   * - 6d
+     - A long transient of the whole circuit inside the model bench would not fit CI.
+     - minor
+     - The model's transistor staircase is a DC sweep.
+     - CI time of the model bench.
+     - Open. The model is not built yet.
+   * - 6e
+     - The CI time table left out the array layout checks and the fault reruns.
+     - minor
+     - Counted in the CPU table.
+     - Measured CPU time per bench in the README.
+     - Recorded for every bench that exists.
+   * - B1
+     - A 20 uV bound on VCAS fails a correct circuit, since the cascode overlap couples tens of fC into it at a code step.
+     - serious
+     - VCAS bound 2 mV, VBN bound 20 uV.
+     - Kick checks of the transient post scripts.
+     - Met at every corner: VBN within 14.7 uV and VCAS within 0.45 mV. The first cut's kicks exceeded both bounds and were fixed (C1).
+   * - B2
+     - At ss_hot a unit source at gm/ID 5 leaves the stack no margin.
+     - serious
+     - Unit source near gm/ID 6, W 5 um, L 5.2 um.
+     - Bias bench and staircase at ss_hot.
+     - Met. At ss_hot the source has 148 mV, the cascode 116 mV and the weight-16 switch 189 mV above Vdsat.
+   * - B3
+     - The fault reruns cost 35 to 45 CPU minutes, not 15.
+     - minor
+     - Counted in the CI budget.
+     - CPU time per bench.
+     - No fault is built yet.
+   * - C1
+     - VCAS at 1.60 V puts every cascode in triode. The 0 to 1023 step moved VBN 47 uV and VCAS 4.6 mV.
+     - serious
+     - VCAS from a narrow long diode that adds the source's Vdsat and a margin to a cascode VGS. A first resize still gave a 57 uV VBN kick, mended with a longer diode and more decoupling.
+     - Bias bench at every corner, kicks in the settle and staircase benches at every corner.
+     - Met. A first resize still left a 57 uV VBN kick at tt; the note "VBN kick after a code step" gives its cause and fix.
+   * - C2
+     - One run peaks at 6 GB and the transients took 17 to 89 minutes each, about 500 CPU minutes for all rows.
+     - serious
+     - KLU, reltol 1e-3, a 1 ns step ceiling and a two-period reset, compared at tt and ss_hot. ``-j`` from the free memory.
+     - Comparison runs, CPU time and peak memory in the README.
+     - Met. All of ``signoff run`` took 83 CPU minutes and 29 minutes on 8 cores; each whole-circuit run peaks at 6.0 GB.
+   * - C3
+     - The per-bench CPU budgets did not add up.
+     - serious
+     - The table counts every run.
+     - Sum of the measured CPU times.
+     - Recorded in the README (83 CPU minutes measured against 200).
+   * - C4
+     - d_cosim bridges would drive the latches as ideal sources, and CKB would lose its load.
+     - serious
+     - Each bridge drives a kit buffer cell, CKB keeps a kit-cell load.
+     - Review of the decks.
+     - Not applied. Every bench keeps the logic as kit cells at transistor level, since the other levers already fit the budget.
+   * - C5
+     - Three 50 mV margins do not fit the ss_hot stack.
+     - serious
+     - The source and the cascode are held at 50 mV or more, the switch saturated, at every corner.
+     - Bias bench rows at every corner.
+     - Met at the four locked corners. The crossings outside the corners are not run yet.
+   * - C6
+     - A common-node dip cannot separate a reversed crossing from a normal one at every corner.
+     - serious
+     - A crossing bench prints the crossing voltage as a fraction of the swing, held at 0.55 or more.
+     - Crossing row and the planted latch-crossing fault.
+     - Open. The crossing bench is not built yet (pending).
+   * - C7
+     - A lever checked on the settled samples alone could move VBN past its bound unseen.
+     - minor
+     - Every judged figure compared at tt and ss_hot.
+     - Comparison runs in the note on CPU time.
+     - Met. Settled samples within 0.00001 LSB, settling within 12 ps, VBN within 0.003 uV.
+   * - P1
+     - Lost headroom, a wrong mirror ratio or swapped outputs lower every element's current alike, and every row taken against its own endpoint line still passes while the 10 mA full scale is missed.
+     - serious
+     - A DC bench reads the full-scale current through an ammeter with every source on OUTP and then on OUTN, held to 10.0 mA within 2 % by project rows.
+     - Full-scale bench at every corner.
+     - Met: 9.998 to 10.002 mA on both outputs at every corner.

@@ -1,0 +1,31 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_top  # noqa: E402
+
+
+def test_committed_top_matches_generator():
+    assert (ROOT / "src" / "dac_top.spice").read_text() == "\n".join(gen_top.lines_of_top())
+
+
+def test_committed_core_matches_generator():
+    assert (ROOT / "benches" / "core.inc").read_text() == "\n".join(gen_top.lines_of_core())
+
+
+def test_switch_widths_leave_a_gate_pad_of_kit_width():
+    for width in gen_top.SWITCH_WIDTH.values():
+        assert 8.5 - width >= 0.42
+    assert sorted(gen_top.SWITCH_WIDTH) == [1, 2, 4, 8, 16]
+    widths = [gen_top.SWITCH_WIDTH[weight] for weight in sorted(gen_top.SWITCH_WIDTH)]
+    assert widths == sorted(widths)
+
+
+def test_core_steers_mid_scale_groups():
+    core = gen_top.lines_of_core()
+    switches = [line.split() for line in core if line.startswith("XSW")]
+    group_a = [fields[0] for fields in switches if fields[4] == "gap"]
+    assert group_a == [f"XSW{k}" for k in range(1, 33)] + ["XSWB0"]
+    assert len(switches) == 63 + 4 + 1

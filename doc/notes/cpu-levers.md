@@ -1,0 +1,41 @@
+# CPU time of the whole-circuit transients
+
+The first whole-circuit decks did not fit CI. Each run peaked at 6.0 GB, the settle deck took 17 minutes at `tran 100p` (51 at `tran 10p`), the 64-code staircase 77 and the 64-code whole deck 89, about 500 CPU minutes for all rows against a budget of 200.
+
+## Cause
+
+ngspice was solving with its default Sparse 1.3 matrix package, every step was capped at 100 ps or less, the error control ran at reltol 1e-4, the benches held RST_N low for six clock periods before the first word, and the whole sequence had 64 codes.
+
+## Levers
+
+- KLU as the matrix solver (`.option klu`).
+- reltol 1e-3 in the transient decks, after the includes so it overrides the configuration's 1e-4.
+- `tran 1n`, so the error control sets the step with a 1 ns ceiling instead of a 100 ps cap.
+- Two clock periods of reset before the first word instead of six. RST_N is released 2.5 ns before a sampling edge, and the latches take the reset pattern that R2 already holds.
+- A whole sequence of 24 codes that holds 0, 1023, every bit alone and the carries 15/16, 127/128, 255/256, 511/512, 767/768 and 1007/1008.
+
+The logic stays as kit cells at transistor level in every bench. Running it under d_cosim would have saved about a third of the memory, but the levers above already fit the budget, so the real timing of R2 against the latches is simulated in the staircase and whole benches too.
+
+## Comparison runs
+
+Each lever set was compared on the settle deck, the shortest that exercises it, at tt and ss_hot, on the circuit with the resized VCAS diode and its decoupling. The baseline is `tran 100p`, reltol 1e-4, Sparse 1.3 and six periods of reset. Run A adds KLU, reltol 1e-3 and the short reset; run B adds `tran 1n` to run A. Figures come from the settle post script; the settled samples are the four judged words.
+
+| corner | run | points | CPU (min) | peak memory (GB) |
+|---|---|---|---|---|
+| tt | baseline | 3600 | 17.3 | 6.04 |
+| tt | A | 1408 | 4.8 | 6.06 |
+| tt | B | 787 | 3.2 | 6.06 |
+| ss_hot | baseline | 3506 | 16.3 | 6.04 |
+| ss_hot | A | 1351 | 4.2 | 6.06 |
+| ss_hot | B | 754 | 3.6 | 6.06 |
+
+| figure | allowed change | tt baseline | tt B | ss_hot baseline | ss_hot B |
+|---|---|---|---|---|---|
+| settled samples | 0.02 LSB | | within 0.00001 LSB | | within 0.00001 LSB |
+| settle_ns | 0.8 ns | 1.286 | 1.297 | 1.803 | 1.813 |
+| vbn_kick_uv | 2 uV | -7.482 | -7.482 | -14.786 | -14.789 |
+| vcas_kick_mv | 0.2 mV | -0.3105 | -0.3105 | -0.3615 | -0.3615 |
+| common_node_min_v | printed | 0.8152 | 0.8156 | 0.6104 | 0.6128 |
+| gate_cross_spread_ps | printed | 55.8 | 56.7 | 80.0 | 79.9 |
+
+Run A agreed as closely (settling within 30 ps, every other figure as for B). Every judged figure of run B lies well inside a tenth of its limit at both corners, so all the levers are kept. The binary switch widths were changed after these runs; the change does not touch the simulator settings.
