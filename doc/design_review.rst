@@ -114,7 +114,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - Each bridge drives a kit buffer cell, CKB keeps a kit-cell load.
      - Review of the decks.
-     - Not applied. Every bench keeps the logic as kit cells at transistor level, since the other levers already fit the budget.
+     - Not applied. A d_cosim version built to these rules was measured (note on CPU time), but every bench keeps the logic as kit cells at transistor level, since the other levers already fit the budget.
    * - C5
      - Three 50 mV margins do not fit the ss_hot stack.
      - serious

@@ -66,7 +66,7 @@ The staircase at tt and its error against the endpoint line (staircase bench, sc
 
 ### CPU time and memory
 
-Each ngspice run uses one thread. The times are those ngspice reports for each run of the same signoff run, on an 8-core machine with three runs side by side. The whole run took 83 CPU minutes and 29 minutes of wall time.
+Each ngspice run uses one thread. The times are those ngspice reports for each run of the same signoff run, on an 8-core machine with three runs side by side. The whole run took 83 CPU minutes and 29 minutes of wall time; `.ci/run` on a clean clone, with the unit tests, took 87 CPU minutes and 31 minutes.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|

@@ -14,7 +14,14 @@ ngspice was solving with its default Sparse 1.3 matrix package, every step was c
 - Two clock periods of reset before the first word instead of six. RST_N is released 2.5 ns before a sampling edge, and the latches take the reset pattern that R2 already holds.
 - A whole sequence of 24 codes that holds 0, 1023, every bit alone and the carries 15/16, 127/128, 255/256, 511/512, 767/768 and 1007/1008.
 
-The logic stays as kit cells at transistor level in every bench. Running it under d_cosim would have saved about a third of the memory, but the levers above already fit the budget, so the real timing of R2 against the latches is simulated in the staircase and whole benches too.
+The logic stays as kit cells at transistor level in every bench. A d_cosim version of dac_logic was built and measured but is not used. Each output went through a bridge into a kit buf_1, CKB was loaded by 60 inv_1 gates matching the 137 fF of flop clock pins, and the inputs by one inv_1 each. Against the kit-cell logic, with one dac_latch on every output at tt:
+
+- the logic alone took 7 s and 0.31 GB instead of 27 s and 1.66 GB, and with the latches 31 s and 2.58 GB instead of 54 s and 3.93 GB;
+- every output switched 236 ps after CKB, where the kit flops give 204 to 316 ps depending on the flop and the edge;
+- the logic's own supply current (about 117 uA) was missing, so the whole bench's power would read low;
+- an ivlng output port wider than 32 bits and not a multiple of 32 hung ngspice, and Icarus cannot restart within one ngspice process.
+
+With the levers above the transients already fit the budget, so the real timing of R2 against the latches and the logic's power stay in the staircase and whole benches.
 
 ## Comparison runs
 
