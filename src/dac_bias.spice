@@ -35,7 +35,7 @@ XPT VBT pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * VCAS DIODE
 * Narrow and long at 2 x I_LSB so it adds the unit source's Vdsat and a margin to a cascode VGS: VCAS 1.13 to
-* 1.24 V over the corners leaves every unit source 113 to 206 mV and every cascode 104 to 480 mV above Vdsat.
+* 1.24 V over the corners leaves every unit source 113 to 206 mV and every cascode 116 to 486 mV above Vdsat.
 * Near the edge of saturation the unit source's Cgd couples its drain into VBN, so the source is given more than
 * the 50 mV floor. 0.95 um2 holds the diode's own offset near 3.5 mV
 XVC VCAS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.63 l=1.5 ad=0.183 as=0.183 pd=1.84 ps=1.84

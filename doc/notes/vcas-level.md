@@ -14,7 +14,7 @@ The diode is now W 0.63 um, L 1.5 um. Its VGS is a cascode VGS plus the unit sou
 |---|---|---|---|---|
 | tt | 1.229 | 199 | 312 | 322 |
 | ss_cold | 1.126 | 113 | 240 | 339 |
-| ss_hot | 1.217 | 148 | 104 | 189 |
+| ss_hot | 1.217 | 148 | 104 (116 after the binary switch widths were set) | 189 |
 | ff_hot | 1.238 | 206 | 480 | 304 |
 
 A first resize (L 1.05 um) gave the source only 58 to 115 mV. That met the 50 mV floor, but the settle bench then showed a VBN kick of 57 uV at tt: near the edge of saturation the unit source's gate-drain capacitance is large (about 9 fF per element against 1.3 fF of overlap), and the unit drains follow VCAS. The longer diode halves that coupling. The rest of the kick is handled by decoupling, as the note "VBN kick after a code step" describes.
