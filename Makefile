@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: all build main array logic top stimulus tables test unit signoff clean
+.PHONY: all build main array logic top stimulus tables test unit signoff crossings reset-case clean
 
 all: build main
 
@@ -36,6 +36,28 @@ main: build
 	signoff sim signoff/dac.toml whole --corner tt
 	signoff sim signoff/dac.toml staircase --corner tt
 	$(PYTHON) benches/post/plot_staircase.py --dir $(MAIN_RUN).staircase/spec/staircase/tt --png build/staircase_tt.png
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench at the crossings of the ranges that the locked corners leave out
+CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_hot_1v62,ff_hot_1v62_rhigh
+CROSSING_BENCHES := bias fullscale crossing settle
+
+crossings: build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; \
+	status=$$?; \
+	$(PYTHON) scripts/crossings_table.py --spec build/crossings/spec --corners $(CROSSINGS) > build/crossings/table.md; \
+	cat build/crossings/table.md; exit $$status
+
+# REFUSED CASE
+# The settle bench must refuse a run whose RST_N is high through the operating point
+RESET_CASE := build/cases/settle_reset_at_zero
+
+reset-case: build
+	mkdir -p build/cases
+	sed 's#benches/stim/settle.inc#tests/cases/settle_reset_at_zero.inc#' benches/settle.sp > $(RESET_CASE).sp
+	! signoff sim benches/cases.toml settle_reset_at_zero --corner tt --out $(RESET_CASE)
+	grep -q "RST_N is high at the operating point" $(RESET_CASE)/spec/settle_reset_at_zero/tt/post.log
+	@echo "reset-case: the settle bench refused the run"
 
 test: build unit signoff
 

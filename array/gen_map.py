@@ -1,37 +1,13 @@
 #!/usr/bin/env python3
-"""Unit-array map generator for the miygradientdac current-source array.
-
-The 10-bit DAC is segmented 6 + 4: 63 unary sources S1..S63 (thermometer bit
-k turns on source k) plus one unit source's worth of binary bits B3..B0.  The
-array holds 64 "sources" of 16 unit elements each (1024 elements, 32 x 32),
-placed with the 2-D gradient-error tolerant switching scheme of
-
-    "A 12-bit current steering DAC with 2-dimensional gradient-error tolerant
-    switching scheme", Journal of Semiconductors, 2010.
-
-Array A (Fig. 1 of the paper, 16 x 16, every row, column and 4 x 4 region a
-permutation of 1..16) is expanded into array B (32 x 32, reproduced in part in
-Fig. 2) by turning each entry into a 2 x 2 block (Eq. 1 / Eq. 2).  The 16
-elements of source 64 are then split into the binary bits B3 (8), B2 (4),
-B1 (2), B0 (1) and a dummy BD (1, always steered to AVDD).
-
-Outputs (in --out DIR, default build/array):
-    dac_array.map    CSV `row,col,source,port`, row 1 at the top, x = col,
-                     y = row
-    dac_array.spice  `.subckt dac_array S1..S63 B3 B2 B1 B0 BD VBN VCAS AVSS`
-
-Run:  python3 array/gen_map.py [--array-a FILE] [--out DIR]
-"""
-
 import argparse
 import csv
 import itertools
 import os
 import sys
 
-# ---------------------------------------------------------------------------
-# Array A, typed in from Fig. 1 of the paper (rows top to bottom).
-# ---------------------------------------------------------------------------
+# ARRAY A
+# Typed from Fig. 1 of "A 12-bit current steering DAC with 2-dimensional
+# gradient-error tolerant switching scheme", rows top to bottom
 ARRAY_A = (
     (16, 4, 8, 9, 14, 5, 11, 7, 15, 3, 6, 2, 1, 10, 12, 13),
     (3, 2, 1, 15, 8, 9, 10, 12, 5, 11, 13, 4, 16, 6, 7, 14),
@@ -51,36 +27,36 @@ ARRAY_A = (
     (2, 1, 6, 13, 16, 15, 9, 4, 12, 7, 5, 10, 14, 3, 8, 11),
 )
 
-ARRAY_A_SIZE = 16          # A is 16 x 16, entries 1..16
-REGION_SIZE = 4            # every 4 x 4 region of A is a permutation of 1..16
-ARRAY_B_SIZE = 32          # each A entry becomes a 2 x 2 block
-SOURCE_COUNT = 64          # sources 1..64 in B, 16 elements each
-UNARY_COUNT = 63           # sources 1..63 are the unary bits S1..S63
-BINARY_SOURCE = 64         # source 64's 16 elements make up B3..B0 and BD
+ARRAY_A_SIZE = 16
+REGION_SIZE = 4            # each 4 x 4 region of A holds 1..16
+ARRAY_B_SIZE = 32
+SOURCE_COUNT = 64          # 16 elements each
+UNARY_COUNT = 63
+BINARY_SOURCE = 64         # split into B3..B0 and BD
 
-# Binary split of source 64: (port, element count), most significant first.
+# BINARY SPLIT
 BINARY_PORTS = (("B3", 8), ("B2", 4), ("B1", 2), ("B0", 1), ("BD", 1))
 WEIGHTED_BINARY_PORTS = ("B3", "B2", "B1", "B0")   # BD never reaches the output
 
-# Eq. 1 (i + j odd) and Eq. 2 (i + j even): offsets added to the A entry a for
-# the block positions ((1,1), (1,2)), ((2,1), (2,2)).
+# EXPANSION OFFSETS
+# Eq. 1 holds where i + j is odd and Eq. 2 where it is even, each giving the
+# offsets of the 2 x 2 block ((1,1), (1,2)), ((2,1), (2,2)) added to entry a
 EQUATION_1_OFFSETS = ((0, 32), (16, 48))
 EQUATION_2_OFFSETS = ((48, 32), (16, 0))
 
-# ---------------------------------------------------------------------------
-# Device sizes (um; the kit runs with .option scale=1e-6, so plain numbers).
-# ---------------------------------------------------------------------------
-UNIT_SOURCE_W = 5.0        # 26 um2 and W/L near 1: sigma(I)/I near 0.4 % at gm/ID near 6
-UNIT_SOURCE_L = 5.2        # long L for matching and output resistance
-CASCODE_W = 5.0            # same W as the source, shares its diffusion pitch
-CASCODE_L = 0.5            # short: cascode only shields the source, needs little headroom
-DIFFUSION_EXTENT = 0.29    # um of source/drain diffusion beyond the gate: ad = as = W * 0.29
+# DEVICE SIZES
+# In um, since the kit runs with scale=1e-6
+UNIT_SOURCE_W = 5.0        # 26 um2 for sigma(I)/I near 0.4 % at gm/ID 6
+UNIT_SOURCE_L = 5.2        # long for matching and output resistance
+CASCODE_W = 5.0            # same diffusion pitch as the source
+CASCODE_L = 0.5            # shields only, little headroom
+DIFFUSION_EXTENT = 0.29    # ad = as = W * 0.29
 DEVICE_MODEL = "sky130_fd_pr__nfet_01v8"
 
-# Estimated wire loads until the array is drawn and extracted.
-WIRE_CAP_PER_ELEMENT_FF = 20   # routing to each element's cascode drain on a bus port
-WIRE_CAP_BUS_BASE_FF = 60      # trunk from the array edge to the switch row
-BIAS_WIRE_CAP_PF = 1.5         # VBN and VCAS grids spanning the whole array
+# ESTIMATED WIRE LOADS
+WIRE_CAP_PER_ELEMENT_FF = 20   # drain stub on its bus
+WIRE_CAP_BUS_BASE_FF = 60      # trunk to the switch row
+BIAS_WIRE_CAP_PF = 1.5         # VBN and VCAS grids
 
 MAP_FILE = "dac_array.map"
 NETLIST_FILE = "dac_array.spice"
@@ -88,17 +64,11 @@ DEFAULT_OUT = os.path.join("build", "array")
 
 
 class ArrayError(Exception):
-    """Array A (or something built from it) breaks the placement rules."""
+    pass
 
 
-# ---------------------------------------------------------------------------
-# Array A: reading and validation
-# ---------------------------------------------------------------------------
+# ARRAY A: READING AND VALIDATION
 def read_array_a(path):
-    """Read A from a text file: 16 rows of whitespace-separated integers.
-
-    Blank lines and lines starting with '#' are ignored.
-    """
     rows = []
     with open(path, encoding="utf-8") as handle:
         for line_number, line in enumerate(handle, start=1):
@@ -115,7 +85,6 @@ def read_array_a(path):
 
 
 def describe_defect(values, what):
-    """Say which of 1..16 are repeated and which are missing in `values`."""
     repeated = sorted({value for value in values if values.count(value) > 1})
     missing = sorted(set(range(1, ARRAY_A_SIZE + 1)) - set(values))
     outside = sorted({value for value in values
@@ -131,8 +100,6 @@ def describe_defect(values, what):
 
 
 def validate_array_a(array_a):
-    """Raise ArrayError unless A is 16 x 16 with every row, column and 4 x 4
-    region a permutation of 1..16."""
     if len(array_a) != ARRAY_A_SIZE:
         raise ArrayError(f"array A has {len(array_a)} rows, expected {ARRAY_A_SIZE}")
     for row_index, row in enumerate(array_a, start=1):
@@ -165,15 +132,8 @@ def validate_array_a(array_a):
         raise ArrayError("array A is damaged:\n  " + "\n  ".join(problems))
 
 
-# ---------------------------------------------------------------------------
-# Array B
-# ---------------------------------------------------------------------------
+# ARRAY B
 def build_array_b(array_a):
-    """Expand A into B (list of 32 lists, B[r-1][c-1] for 1-indexed r, c).
-
-    Entry a at A row i, column j (1-indexed) fills B rows 2i-1..2i and
-    columns 2j-1..2j with Eq. 1 where i + j is odd and Eq. 2 where it is even.
-    """
     array_b = [[0] * ARRAY_B_SIZE for _ in range(ARRAY_B_SIZE)]
     for i in range(1, ARRAY_A_SIZE + 1):
         for j in range(1, ARRAY_A_SIZE + 1):
@@ -187,8 +147,7 @@ def build_array_b(array_a):
 
 
 def validate_array_b(array_b):
-    """Raise ArrayError unless every source 1..64 appears 16 times in B, once
-    per 8 x 8 region and once per pair of rows and pair of columns."""
+    # 16 times each, once per 8 x 8 region, pair of rows and pair of columns
     counts = {}
     for row in array_b:
         for source in row:
@@ -215,42 +174,28 @@ def validate_array_b(array_b):
 
 
 def source_positions(array_b, source):
-    """(row, col) positions, 1-indexed, of `source` in B in row-major order."""
     return [(row + 1, column + 1)
             for row in range(ARRAY_B_SIZE) for column in range(ARRAY_B_SIZE)
             if array_b[row][column] == source]
 
 
-# ---------------------------------------------------------------------------
-# Binary split of source 64
-# ---------------------------------------------------------------------------
+# BINARY SPLIT OF SOURCE 64
 def doubled_offset(position):
-    """Offset of a (row, col) position from the array centre, doubled so it is
-    an integer: (2*col - 33, 2*row - 33) for the 32 x 32 array."""
+    # doubled so the offset from the centre stays an integer
     row, column = position
     return (2 * column - (ARRAY_B_SIZE + 1), 2 * row - (ARRAY_B_SIZE + 1))
 
 
 def squared_moment(indices, offsets):
-    """|sum of doubled offsets|^2 over the chosen position indices."""
     x_sum = sum(offsets[index][0] for index in indices)
     y_sum = sum(offsets[index][1] for index in indices)
     return x_sum * x_sum + y_sum * y_sum
 
 
 def split_binary_source(positions):
-    """Split the 16 positions of source 64 into B3 (8), B2 (4), B1 (2), B0 (1)
-    and BD (1).  Returns {port: [positions]}.
-
-    Criterion (exact, exhaustive branch-and-bound, integer arithmetic):
-    a linear gradient g shifts bit k's current by n_k * g . d_k, where n_k is
-    its element count and d_k its centroid offset from the array centre.  So
-    minimise the sum over B3, B2, B1, B0 of |n_k * d_k|^2 (first moment about
-    the centre, squared); BD never reaches the output and is not weighed.
-    Ties are broken, in order, by the smaller |first moment|^2 of B3, then
-    B2, B1, B0, and last by the lexicographically smallest tuple of position
-    indices (B3, B2, B1, B0), positions being numbered in row-major order.
-    """
+    # A linear gradient g moves bit k by n_k g.d_k, so the split minimises the
+    # sum of |n_k d_k|^2 over B3..B0 by exhaustive branch and bound. Ties go to
+    # the smaller moment of B3, then B2, B1, B0, then the lowest indices.
     total_count = sum(count for _, count in BINARY_PORTS)
     if len(positions) != total_count:
         raise ArrayError(
@@ -263,8 +208,7 @@ def split_binary_source(positions):
         return tuple(index for index in indices if index not in taken)
 
     def candidates(pool, size):
-        # Cheapest first, so a good bound is found early; the order does not
-        # change the result, which is decided by the full key below.
+        # cheapest first for an early bound; the key below decides
         choices = list(itertools.combinations(pool, size))
         choices.sort(key=lambda choice: (squared_moment(choice, offsets), choice))
         return choices
@@ -301,8 +245,6 @@ def split_binary_source(positions):
 
 
 def centroid_offset(positions):
-    """Centroid of the positions minus the array centre, in element pitches,
-    as (dx, dy) with x = col and y = row (row 1 at the top)."""
     centre = (ARRAY_B_SIZE + 1) / 2
     count = len(positions)
     dx = sum(column for _, column in positions) / count - centre
@@ -310,16 +252,12 @@ def centroid_offset(positions):
     return dx, dy
 
 
-# ---------------------------------------------------------------------------
-# Port assignment and outputs
-# ---------------------------------------------------------------------------
+# PORT ASSIGNMENT AND OUTPUTS
 def port_order():
-    """Bus ports in .subckt order: S1..S63, B3, B2, B1, B0, BD."""
     return [f"S{k}" for k in range(1, UNARY_COUNT + 1)] + [port for port, _ in BINARY_PORTS]
 
 
 def assign_ports(array_b, binary_split):
-    """Port name for every element: list of 32 lists, same indexing as B."""
     ports = [[None] * ARRAY_B_SIZE for _ in range(ARRAY_B_SIZE)]
     for row in range(ARRAY_B_SIZE):
         for column in range(ARRAY_B_SIZE):
@@ -337,7 +275,6 @@ def assign_ports(array_b, binary_split):
 
 
 def write_map(path, array_b, ports):
-    """Write the CSV map `row,col,source,port`, row-major, row 1 at the top."""
     with open(path, "w", newline="", encoding="utf-8") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["row", "col", "source", "port"])
@@ -347,13 +284,11 @@ def write_map(path, array_b, ports):
 
 
 def format_number(value):
-    """Plain decimal with at least one digit after the point: 4.0, 1.16."""
     text = f"{round(value, 6):.6f}".rstrip("0")
     return text + "0" if text.endswith(".") else text
 
 
 def device_parameters(width, length):
-    """w, l and junction geometry for one transistor, as a SPICE fragment."""
     area = width * DIFFUSION_EXTENT
     perimeter = 2 * (width + DIFFUSION_EXTENT)
     return (f"w={format_number(width)} l={format_number(length)} "
@@ -366,8 +301,6 @@ def element_label(row, column):
 
 
 def dummy_ring_positions():
-    """The 132 positions around the 32 x 32 array: rows 0 and 33, cols 0 and
-    33, in row-major order."""
     edge = ARRAY_B_SIZE + 1
     return [(row, column)
             for row in range(edge + 1) for column in range(edge + 1)
@@ -375,7 +308,6 @@ def dummy_ring_positions():
 
 
 def netlist_lines(ports):
-    """The dac_array subcircuit, one line per list entry."""
     source_parameters = device_parameters(UNIT_SOURCE_W, UNIT_SOURCE_L)
     cascode_parameters = device_parameters(CASCODE_W, CASCODE_L)
     element_counts = {}
@@ -384,19 +316,11 @@ def netlist_lines(ports):
             element_counts[port] = element_counts.get(port, 0) + 1
     ring = dummy_ring_positions()
     lines = [
-        "* dac_array.spice: generated by array/gen_map.py -- do not edit, "
-        "regenerate with `python3 array/gen_map.py`",
-        f"* {ARRAY_B_SIZE}x{ARRAY_B_SIZE} unit current sources (2-D gradient-error tolerant "
-        "placement, J. Semicond. 2010 Figs. 1-2) plus a shorted dummy ring.",
-        "* Each element: XMS (unit source, gate VBN) under XMC (cascode, gate VCAS,",
-        "* drain on the element's bus port); the map is in dac_array.map.",
-        "* Sizes in um: the kit runs with .option scale=1e-6.",
-        f"* unit source w={format_number(UNIT_SOURCE_W)} l={format_number(UNIT_SOURCE_L)}, "
-        f"cascode w={format_number(CASCODE_W)} l={format_number(CASCODE_L)}, "
-        f"ad=as=W*{format_number(DIFFUSION_EXTENT)}, pd=ps=2*(W+{format_number(DIFFUSION_EXTENT)})",
+        "* dac_array, written by array/gen_map.py from its map dac_array.map",
         ".subckt dac_array " + " ".join(port_order() + ["VBN", "VCAS", "AVSS"]),
         "",
-        "* active elements",
+        "* ACTIVE ELEMENTS",
+        "* XMS is the unit source on VBN, XMC its cascode on VCAS with its drain on the bus",
     ]
     for row in range(ARRAY_B_SIZE):
         for column in range(ARRAY_B_SIZE):
@@ -404,16 +328,14 @@ def netlist_lines(ports):
             lines.append(f"XMS_{label} nS_{label} VBN AVSS AVSS {DEVICE_MODEL} {source_parameters}")
             lines.append(f"XMC_{label} {ports[row][column]} VCAS nS_{label} AVSS "
                          f"{DEVICE_MODEL} {cascode_parameters}")
-    lines += ["", f"* dummy ring ({len(ring)} positions): every terminal on AVSS"]
+    lines += ["", "* DUMMY RING"]
     for row, column in ring:
         label = element_label(row, column)
         lines.append(f"XDS_{label} AVSS AVSS AVSS AVSS {DEVICE_MODEL} {source_parameters}")
         lines.append(f"XDC_{label} AVSS AVSS AVSS AVSS {DEVICE_MODEL} {cascode_parameters}")
     lines += [
         "",
-        "* estimated wire loads -- remove once the array is drawn and extracted",
-        f"* bus port: {WIRE_CAP_PER_ELEMENT_FF} fF per element on the port + "
-        f"{WIRE_CAP_BUS_BASE_FF} fF; VBN, VCAS: {format_number(BIAS_WIRE_CAP_PF)} pF each",
+        "* ESTIMATED WIRE LOADS",
     ]
     for port in port_order():
         capacitance = WIRE_CAP_PER_ELEMENT_FF * element_counts.get(port, 0) + WIRE_CAP_BUS_BASE_FF
@@ -430,7 +352,6 @@ def write_netlist(path, ports):
 
 
 def summary_lines(binary_split):
-    """Per binary bit: element count and centroid offset in element pitches."""
     lines = [f"binary split of source {BINARY_SOURCE} (centroid offset from array centre, "
              "element pitches, x = col, y = row down):"]
     for port, _ in BINARY_PORTS:
@@ -445,8 +366,6 @@ def summary_lines(binary_split):
 
 
 def generate(array_a, out_directory):
-    """Validate A, build B, split the binary source, write both outputs.
-    Returns (array_b, binary_split, ports)."""
     validate_array_a(array_a)
     array_b = build_array_b(array_a)
     validate_array_b(array_b)

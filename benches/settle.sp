@@ -16,11 +16,11 @@ miygradientdac 511 to 512 settling
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas) v(xdut.s32) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.gp32) v(xdut.gn32) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb3) v(xdut.gnb3)
+save v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas) v(rst_n) v(xdut.s32) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.gp32) v(xdut.gn32) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb3) v(xdut.gnb3)
 tran 1n 95.5n
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas) v(xdut.s32) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.gp32) v(xdut.gn32) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb3) v(xdut.gnb3)
+wrdata settle.dat v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas) v(rst_n) v(xdut.s32) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.gp32) v(xdut.gn32) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb3) v(xdut.gnb3)
 rusage all
 .endc
 .end

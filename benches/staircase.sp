@@ -16,11 +16,11 @@ miygradientdac staircase at 100 MS/s
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas)
+save v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas) v(rst_n)
 tran 1n 685.5n
 set wr_singlescale
 set wr_vecnames
-wrdata staircase.dat v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas)
+wrdata staircase.dat v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(xdut.vbn) v(xdut.vcas) v(rst_n)
 rusage all
 .endc
 .end

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 STIM_DIR = Path(__file__).resolve().parent / "stim"
+CASE_DIR = Path(__file__).resolve().parents[1] / "tests" / "cases"
 
 PERIOD_NS = 10.0
 FIRST_RISE_NS = 5.0
@@ -109,12 +110,18 @@ def pwl_source(name, drive, pin, points):
     return lines
 
 
-def include_text(codes):
+def include_text(codes, reset_release_ns=RESET_RELEASE_NS):
     stop = stop_ns(codes)
     lines = [GENERATED, ""]
 
+    # With no release time RST_N is high through the operating point, the
+    # case that leaves every latch undefined and that the benches must refuse
     lines.append("* RESET")
-    lines += pwl_source("RST", "rst_drive", "RST_N", pwl_points([(RESET_RELEASE_NS, True)], False, stop))
+    if reset_release_ns is None:
+        reset = pwl_points([], True, stop)
+    else:
+        reset = pwl_points([(reset_release_ns, True)], False, stop)
+    lines += pwl_source("RST", "rst_drive", "RST_N", reset)
 
     lines += ["", "* DATA, OFFSET BINARY"]
     for bit in range(BITS):
@@ -144,10 +151,16 @@ def generate():
     return files
 
 
+def generate_cases():
+    return {"settle_reset_at_zero.inc": include_text(settle_codes(), reset_release_ns=None)}
+
+
 def main():
     STIM_DIR.mkdir(exist_ok=True)
     for name, text in generate().items():
         (STIM_DIR / name).write_text(text)
+    for name, text in generate_cases().items():
+        (CASE_DIR / name).write_text(text)
 
 
 if __name__ == "__main__":

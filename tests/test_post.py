@@ -17,6 +17,7 @@ LSB = 1e-3
 VCM = 0.9
 VBN = 0.55
 VCAS = 1.2
+RESET_RELEASE = 22.5e-9
 CLEAN_LOG = "Initial Transient Solution\nNo. of Data Rows : 100\n"
 
 
@@ -54,7 +55,7 @@ def step_waveform(time, codes, values, tau=0.05e-9):
     return vdiff
 
 
-def make_columns(time, vdiff, extra=None, vbn_kick=0.0, vcas_kick=0.0):
+def make_columns(time, vdiff, extra=None, vbn_kick=0.0, vcas_kick=0.0, reset_release=RESET_RELEASE):
     kicked = time > 1e-9
     columns = {
         "time": time,
@@ -66,6 +67,7 @@ def make_columns(time, vdiff, extra=None, vbn_kick=0.0, vcas_kick=0.0):
         "i(vdvdd)": np.full_like(time, -1e-3),
         "v(xdut.vbn)": VBN + vbn_kick * kicked,
         "v(xdut.vcas)": VCAS + vcas_kick * kicked,
+        "v(rst_n)": np.where(time > reset_release, 1.8, 0.0),
     }
     columns.update(extra or {})
     return columns
@@ -247,6 +249,26 @@ def test_garbled_codes_fail(good_run):
 ])
 def test_bad_log_fails(good_run, line):
     (good_run / "run.log").write_text(CLEAN_LOG + line + "\n")
+    assert_fails(run_post("staircase.py", good_run, "staircase"))
+
+
+@pytest.mark.parametrize("release, passes", [
+    (22.5e-9, True), (-1e-9, False), (85.5e-9, False), (200e-9, False)])
+def test_reset_must_hold_through_the_operating_point(tmp_path, release, passes):
+    folder = staircase_run(tmp_path, ideal(STAIR_CODES), reset_release=release)
+    result = run_post("staircase.py", folder, "staircase")
+    if passes:
+        figures(result)
+    else:
+        assert_fails(result)
+        assert "RST_N" in result.stderr
+
+
+def test_missing_reset_column_fails(good_run):
+    path = good_run / "staircase.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(rst_n)", "v(other)")
+    path.write_text("\n".join(lines) + "\n")
     assert_fails(run_post("staircase.py", good_run, "staircase"))
 
 

@@ -64,6 +64,22 @@ def test_committed_files_match_fresh_generation():
         assert path.read_text() == text, f"{name} is stale: run python3 benches/stimulus.py"
 
 
+def test_committed_cases_match_fresh_generation():
+    for name, text in stimulus.generate_cases().items():
+        path = ROOT / "tests" / "cases" / name
+        assert path.read_text() == text, f"{name} is stale: run python3 benches/stimulus.py"
+
+
+def test_reset_case_holds_rst_n_high_from_time_zero():
+    case, _ = parse_include(stimulus.generate_cases()["settle_reset_at_zero.inc"])
+    normal, _ = parse_include(stimulus.generate()["settle.inc"])
+    assert case["RST"]["points"][0] == (0.0, True)
+    assert all(high for _, high in case["RST"]["points"])
+    assert normal["RST"]["points"][0] == (0.0, False)
+    for bit in range(stimulus.BITS):
+        assert case[f"D{bit}"] == normal[f"D{bit}"]
+
+
 def test_files_start_with_generated_comment():
     for name, text in stimulus.generate().items():
         first = text.splitlines()[0]

@@ -212,6 +212,18 @@ def add_common_arguments(parser, bench):
     parser.add_argument("--dat", help=f"waveform file (default DIR/{bench}.dat)")
 
 
+def check_reset(waves, words):
+    # Gmin stepping can settle latches that were never reset into some state,
+    # so a run only counts when RST_N held them through the operating point
+    time = waves["time"]
+    reset = column(waves, "rst_n")
+    threshold = 0.5 * column(waves, "dvdd")[0]
+    if reset[0] > threshold:
+        raise MeasureError("RST_N is high at the operating point, so no latch state is defined")
+    if value_at(time, reset, words[0]["edge"]) < threshold:
+        raise MeasureError("RST_N is still low when the first word reaches the switches")
+
+
 def load_run(args, bench):
     if not args.dir:
         raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
@@ -221,6 +233,7 @@ def load_run(args, bench):
     waves = read_waveforms(args.dat or run_dir / f"{bench}.dat")
     if waves["time"][-1] < words[-1]["sample"]:
         raise MeasureError("waveform ends before the last sample")
+    check_reset(waves, words)
     return words, stop, waves
 
 
