@@ -1,8 +1,8 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-# One whole-circuit ngspice run peaks at 6.1 GB, so parallel runs are limited by memory, not cores
-RUN_PEAK_KB := 6500000
+# One whole-circuit ngspice run peaks at 6.4 GB, so parallel runs are limited by memory, not cores
+RUN_PEAK_KB := 6900000
 JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ { n = int($$2 / peak); if (n > cores) n = cores; print (n < 1) ? 1 : n }' /proc/meminfo)
 
 MAIN_RUN := build/signoff/dac.sim

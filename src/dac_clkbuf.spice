@@ -10,7 +10,7 @@ XLA ra ra AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XLB ro ra AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CK TREE
-* Taper of four per stage up to 67 latch clock pins, about 1 pF with the wire estimate
+* Taper of four per stage up to 67 latch clock pins, about 0.56 pF with the wire estimate
 XA1N a1 ro AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XA1P a1 ro AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA2N a2 a1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
