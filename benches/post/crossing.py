@@ -3,8 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import measure
 
 WINDOW_AFTER = 5e-9
@@ -34,30 +32,13 @@ def crossing(waves, edge, rising):
     at_rails(time, before, after, avdd, edge, label)
     at_rails(time, after, before, avdd, stop, label)
 
-    t, difference = measure.window(time, gp - gn, edge, stop)
-    sign = np.sign(difference)
-    nonzero = np.flatnonzero(sign)
-    changes = nonzero[:-1][sign[nonzero[:-1]] != sign[nonzero[1:]]]
-    if len(changes) != 1:
-        raise measure.MeasureError(f"{label}: {len(changes)} crossings, expected one")
-    first = changes[0]
-    second = nonzero[np.searchsorted(nonzero, first) + 1]
-    fraction = difference[first] / (difference[first] - difference[second])
-    cross_time = t[first] + fraction * (t[second] - t[first])
+    try:
+        cross_time = measure.crossing_time(time, gp, gn, edge, stop)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{label}: {error}") from None
 
     level = measure.value_at(time, gp, cross_time) / measure.value_at(time, avdd, cross_time)
     return cross_time, level
-
-
-def check_reset(waves, first_edge):
-    # Gmin stepping can leave an unreset latch in either state, so RST_N must hold it through the operating point
-    time = waves["time"]
-    reset = measure.column(waves, "rst_n")
-    threshold = 0.5 * measure.column(waves, "avdd")[0]
-    if reset[0] > threshold:
-        raise measure.MeasureError("RST_N is high at the operating point")
-    if measure.value_at(time, reset, first_edge) < threshold:
-        raise measure.MeasureError("RST_N is still low at the first judged edge")
 
 
 def common_node_min(waves, edges):
@@ -81,7 +62,7 @@ def main(argv=None):
         waves = measure.read_waveforms(Path(folder) / "crossing.dat")
 
         rise, fall = args.rise_ns * 1e-9, args.fall_ns * 1e-9
-        check_reset(waves, min(rise, fall))
+        measure.check_reset(waves, min(rise, fall), supply="avdd")
         rise_time, rise_level = crossing(waves, rise, rising=True)
         fall_time, fall_level = crossing(waves, fall, rising=False)
         return {

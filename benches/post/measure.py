@@ -144,6 +144,19 @@ def window(time, values, start, stop):
     return t, v
 
 
+def crossing_time(time, positive, negative, start, stop):
+    t, difference = window(time, positive - negative, start, stop)
+    sign = np.sign(difference)
+    nonzero = np.flatnonzero(sign)
+    changes = nonzero[:-1][sign[nonzero[:-1]] != sign[nonzero[1:]]]
+    if len(changes) != 1:
+        raise MeasureError(f"{len(changes)} crossings in the window, expected one")
+    first = changes[0]
+    second = nonzero[np.searchsorted(nonzero, first) + 1]
+    fraction = difference[first] / (difference[first] - difference[second])
+    return t[first] + fraction * (t[second] - t[first])
+
+
 def vdiff(waves):
     return column(waves, "outn") - column(waves, "outp")
 
@@ -212,16 +225,16 @@ def add_common_arguments(parser, bench):
     parser.add_argument("--dat", help=f"waveform file (default DIR/{bench}.dat)")
 
 
-def check_reset(waves, words):
+def check_reset(waves, first_edge, supply="dvdd"):
     # Gmin stepping can settle latches that were never reset into some state,
     # so a run only counts when RST_N held them through the operating point
     time = waves["time"]
     reset = column(waves, "rst_n")
-    threshold = 0.5 * column(waves, "dvdd")[0]
+    threshold = 0.5 * column(waves, supply)[0]
     if reset[0] > threshold:
         raise MeasureError("RST_N is high at the operating point, so no latch state is defined")
-    if value_at(time, reset, words[0]["edge"]) < threshold:
-        raise MeasureError("RST_N is still low when the first word reaches the switches")
+    if value_at(time, reset, first_edge) < threshold:
+        raise MeasureError("RST_N is still low at the first judged edge")
 
 
 def load_run(args, bench):
@@ -233,7 +246,7 @@ def load_run(args, bench):
     waves = read_waveforms(args.dat or run_dir / f"{bench}.dat")
     if waves["time"][-1] < words[-1]["sample"]:
         raise MeasureError("waveform ends before the last sample")
-    check_reset(waves, words)
+    check_reset(waves, words[0]["edge"])
     return words, stop, waves
 
 

@@ -46,19 +46,6 @@ def common_node_min(waves, names, step):
     return float(min(lowest))
 
 
-def crossing_time(time, positive, negative, start, stop):
-    t, difference = measure.window(time, positive - negative, start, stop)
-    sign = np.sign(difference)
-    nonzero = np.flatnonzero(sign)
-    changes = nonzero[:-1][sign[nonzero[:-1]] != sign[nonzero[1:]]]
-    if len(changes) != 1:
-        raise measure.MeasureError(f"{len(changes)} crossings in the gate window, expected one")
-    first = changes[0]
-    second = nonzero[np.searchsorted(nonzero, first) + 1]
-    fraction = difference[first] / (difference[first] - difference[second])
-    return t[first] + fraction * (t[second] - t[first])
-
-
 def gate_cross_spread(waves, pairs, step):
     time = waves["time"]
     start = step["edge"] - GATE_WINDOW_BEFORE
@@ -66,7 +53,7 @@ def gate_cross_spread(waves, pairs, step):
     crossings = []
     for positive, negative in pairs:
         try:
-            crossings.append(crossing_time(time, measure.column(waves, positive),
+            crossings.append(measure.crossing_time(time, measure.column(waves, positive),
                                            measure.column(waves, negative), start, stop))
         except measure.MeasureError as error:
             raise measure.MeasureError(f"gates {positive}:{negative}: {error}") from None
