@@ -7,14 +7,20 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: all build main array logic top stimulus tables test unit signoff crossings reset-case clean
+.PHONY: all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case clean
 
 all: build main
 
-build: array logic top
+build: array layout logic top
 
 array:
 	$(PYTHON) array/gen_map.py --out build/array
+
+layout: array
+	$(PYTHON) array/draw_array.py --map build/array/dac_array.map --out build/array/dac_array.gds
+
+layout-plot: layout
+	$(PYTHON) array/plot_array.py --gds build/array/dac_array.gds --png doc/dac_array.png
 
 logic:
 	mkdir -p build/logic
@@ -65,6 +71,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/dac_array.toml -j $(JOBS)
 	signoff run signoff/dac.toml -j $(JOBS)
 
 clean:

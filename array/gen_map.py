@@ -53,11 +53,6 @@ CASCODE_L = 0.5            # shields only, little headroom
 DIFFUSION_EXTENT = 0.29    # ad = as = W * 0.29
 DEVICE_MODEL = "sky130_fd_pr__nfet_01v8"
 
-# ESTIMATED WIRE LOADS
-WIRE_CAP_PER_ELEMENT_FF = 20   # drain stub on its bus
-WIRE_CAP_BUS_BASE_FF = 60      # trunk to the switch row
-BIAS_WIRE_CAP_PF = 1.5         # VBN and VCAS grids
-
 MAP_FILE = "dac_array.map"
 NETLIST_FILE = "dac_array.spice"
 DEFAULT_OUT = os.path.join("build", "array")
@@ -310,10 +305,6 @@ def dummy_ring_positions():
 def netlist_lines(ports):
     source_parameters = device_parameters(UNIT_SOURCE_W, UNIT_SOURCE_L)
     cascode_parameters = device_parameters(CASCODE_W, CASCODE_L)
-    element_counts = {}
-    for row in ports:
-        for port in row:
-            element_counts[port] = element_counts.get(port, 0) + 1
     ring = dummy_ring_positions()
     lines = [
         "* dac_array, written by array/gen_map.py from its map dac_array.map",
@@ -333,15 +324,6 @@ def netlist_lines(ports):
         label = element_label(row, column)
         lines.append(f"XDS_{label} AVSS AVSS AVSS AVSS {DEVICE_MODEL} {source_parameters}")
         lines.append(f"XDC_{label} AVSS AVSS AVSS AVSS {DEVICE_MODEL} {cascode_parameters}")
-    lines += [
-        "",
-        "* ESTIMATED WIRE LOADS",
-    ]
-    for port in port_order():
-        capacitance = WIRE_CAP_PER_ELEMENT_FF * element_counts.get(port, 0) + WIRE_CAP_BUS_BASE_FF
-        lines.append(f"CW_{port} {port} AVSS {capacitance}f")
-    for bias in ("VBN", "VCAS"):
-        lines.append(f"CW_{bias} {bias} AVSS {format_number(BIAS_WIRE_CAP_PF)}p")
     lines += ["", ".ends dac_array"]
     return lines
 

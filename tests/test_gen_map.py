@@ -301,18 +301,10 @@ def test_netlist_dummy_ring(generated):
     assert "XDS_R00_C05" in netlist and "XDC_R00_C05" in netlist
 
 
-def test_netlist_wire_loads(generated):
-    counts = Counter(r["port"] for r in generated["map"])
-    capacitors = {}
+def test_netlist_holds_devices_only(generated):
+    # the drawn array's extraction supplies every wire load
     for line in generated["netlist"].splitlines():
-        if line[:1] in ("C", "c"):
-            name, positive, negative, value = line.split()
-            assert negative == "AVSS"
-            capacitors[positive] = value
-    assert set(capacitors) == set(PORTS) | {"VBN", "VCAS"}
-    for port in PORTS:
-        assert capacitors[port] == f"{20 * counts[port] + 60}f"
-    assert capacitors["VBN"] == capacitors["VCAS"] == "1.5p"
+        assert line[:1] in ("", "*", "X", ".", "+"), line
 
 
 # DAMAGED ARRAY A
