@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_results import assert_fails, figures
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "crossing.py"
 
@@ -69,21 +71,6 @@ def make_run(folder, columns=None, log=CLEAN_LOG):
 def run_post(folder, rise="25", fall="15"):
     command = [sys.executable, str(SCRIPT), "--dir", str(folder), "--rise-ns", rise, "--fall-ns", fall]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    parsed = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        parsed[name] = float(value)
-    return parsed
-
-
-def assert_fails(result):
-    assert result.returncode != 0
-    assert "=" not in result.stdout
-    assert result.stderr.strip()
 
 
 # KNOWN CROSSINGS

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_results import assert_fails, figures
+
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
 sys.path.insert(0, str(POST))
@@ -86,21 +88,6 @@ def run_post(script, folder, bench, *options):
                "--codes", str(folder / f"{bench}.codes"), *options]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     return result
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    parsed = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        parsed[name] = float(value)
-    return parsed
-
-
-def assert_fails(result):
-    assert result.returncode != 0
-    assert "=" not in result.stdout
-    assert result.stderr.strip()
 
 
 STAIR_CODES = list(range(0, 1024, 16))
