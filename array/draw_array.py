@@ -52,6 +52,7 @@ DRAIN_PAD = (8100, 8400)
 RAIL_AVSS = (-800, 600)
 RAIL_VBN = (2500, 4500)
 RAIL_VCAS = (6700, 7000)
+SHIELD_AVSS = (-1600, 200)  # met2, above the top track of the channel below
 
 # GAP STRAPS (nm, relative to the element origin, right of the element)
 STRAP_AVSS = (6800, 8800)
@@ -197,25 +198,30 @@ def draw(placement, rows_count, columns_count, top_name="dac_array"):
     for row in range(rows_count + 2):
         y = origin(row, 0)[1]
         rect(top, MET1, left, y + RAIL_AVSS[0], right, y + RAIL_AVSS[1])
+        rect(top, MET2, left, y + SHIELD_AVSS[0], right, y + SHIELD_AVSS[1])
         if 1 <= row <= rows_count:
-            rect(top, MET1, left, y + RAIL_VBN[0], right, y + RAIL_VBN[1])
-            rect(top, MET1, left, y + RAIL_VCAS[0], right, y + RAIL_VCAS[1])
+            rect(top, MET1, PITCH_X, y + RAIL_VBN[0], right, y + RAIL_VBN[1])
+            rect(top, MET1, PITCH_X, y + RAIL_VCAS[0], right, y + RAIL_VCAS[1])
 
     # Gap straps and their via stacks
+    # VBN and VCAS are strapped only in the two gaps right of the last active column,
+    # because every other gap is crossed by bus tracks that would couple into the bias
     bottom = -1500
     ceiling = (rows_count + 2) * PITCH_Y + 1000
     for col in range(-1, columns_count + 2):
         x = col * PITCH_X
-        for strap in (STRAP_AVSS, STRAP_VBN, STRAP_VCAS):
-            rect(top, MET3, x + strap[0], bottom, x + strap[1], ceiling)
+        feed = col >= columns_count
+        rect(top, MET3, x + STRAP_AVSS[0], bottom, x + STRAP_AVSS[1], ceiling)
+        if feed:
+            rect(top, MET3, x + STRAP_VBN[0], bottom, x + STRAP_VBN[1], ceiling)
+            rect(top, MET3, x + STRAP_VCAS[0], bottom, x + STRAP_VCAS[1], ceiling)
         for row in range(rows_count + 2):
             y = origin(row, 0)[1]
-            rect(top, MET2, x + STRAP_AVSS[0], y - 400, x + STRAP_AVSS[1], y + 200)
             for x_center in (x + 7300, x + 7800, x + 8300):
                 cut(top, VIA1, x_center, y - 100, 150)
                 cut(top, VIA2, x_center, y - 100, 200)
                 cut(top, VIA3, x_center, y + 13000, 200)
-            if 1 <= row <= rows_count:
+            if feed and 1 <= row <= rows_count:
                 rect(top, MET2, x + STRAP_VBN[0], y + 3200, x + STRAP_VBN[1], y + 3800)
                 cut(top, VIA1, x + 9500, y + 3500, 150)
                 cut(top, VIA2, x + 9500, y + 3500, 200)
@@ -244,8 +250,8 @@ def draw(placement, rows_count, columns_count, top_name="dac_array"):
     # Port labels
     labels = {port: trunk_x[port] for port in ports}
     labels["AVSS"] = -PITCH_X + (STRAP_AVSS[0] + STRAP_AVSS[1]) // 2
-    labels["VBN"] = -PITCH_X + (STRAP_VBN[0] + STRAP_VBN[1]) // 2
-    labels["VCAS"] = -PITCH_X + (STRAP_VCAS[0] + STRAP_VCAS[1]) // 2
+    labels["VBN"] = (columns_count + 1) * PITCH_X + (STRAP_VBN[0] + STRAP_VBN[1]) // 2
+    labels["VCAS"] = (columns_count + 1) * PITCH_X + (STRAP_VCAS[0] + STRAP_VCAS[1]) // 2
     for name, x in labels.items():
         rect(top, MET3_PIN, x - 150, ceiling - 600, x + 150, ceiling - 300)
         top.add(gdstk.Label(name, (um(x), um(ceiling - 450)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))

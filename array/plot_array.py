@@ -58,19 +58,25 @@ def main(argv=None):
     shapes = layer_polygons(top)
     (x0, y0), (x1, y1) = top.bounding_box()
 
-    figure, (overview, corner) = plt.subplots(1, 2, figsize=(11, 7), gridspec_kw={"width_ratios": [1, 1.4]})
+    figure, (overview, left, right) = plt.subplots(1, 3, figsize=(15, 7), gridspec_kw={"width_ratios": [1, 1.4, 1.4]})
     draw(overview, shapes)
     overview.set_xlim(x0, x1)
     overview.set_ylim(y0, y1)
     overview.set_title("dac_array, 32 x 32 elements and dummy ring")
 
-    # Lower left corner: trunks, edge straps, the dummy ring and the first active elements
-    window = ((-20, -3), (40, 58))
-    draw(corner, shapes, window)
-    corner.set_xlim(window[0][0], window[1][0])
-    corner.set_ylim(window[0][1], window[1][1])
-    corner.set_title("lower left corner")
-    corner.legend(loc="upper right", fontsize=8, framealpha=0.9)
+    # Corner views
+    # The lower left corner holds the trunks and the first active elements, the lower right
+    # corner the VBN and VCAS feed straps beside the last active column
+    corners = [
+        (left, ((-20, -3), (40, 58)), "lower left corner"),
+        (right, ((x1 - 60, -3), (x1, 58)), "lower right corner"),
+    ]
+    for axes, window, title in corners:
+        draw(axes, shapes, window)
+        axes.set_xlim(window[0][0], window[1][0])
+        axes.set_ylim(window[0][1], window[1][1])
+        axes.set_title(title)
+    right.legend(loc="upper left", fontsize=8, framealpha=0.9)
 
     figure.tight_layout()
     figure.savefig(args.png, dpi=90)
