@@ -76,8 +76,8 @@ XMS15 ns15 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 
 XMC15 COM VCAS ns15 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMS16 ns16 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC16 COM VCAS ns16 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* bus route estimate of dac_array
-CWCOM COM 0 380f
+* wiring of bus S32 in the extracted dac_array, mostly coupling to AVSS and the neighbouring tracks
+CWCOM COM 0 1.06p
 
 * LOAD
 XLOAD OUTP OUTN AVDD 0 dac_load
