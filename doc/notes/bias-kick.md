@@ -23,3 +23,7 @@ The core alone (bias, array, switches, loads, with the switch gates stepped from
 | ff_hot | -9.7 | -0.45 |
 
 The whole circuit gives the same figures within 0.1 uV and 0.01 mV in the settle and staircase benches at all four corners.
+
+## With the extracted array
+
+Once the drawn array was simulated, VCAS carried its wiring as well, and the VBN kick at the first judged sample of the settle bench rose to -11.3 uV at tt, -17.3 uV at ss_cold and -18.9 uV at ss_hot (`signoff sim signoff/dac.toml settle`, extracted array, after the bus shielding of the note on bias coupling). Most of it still arrived through VCAS, which moved 0.44 mV at ss_hot. We tripled the VCAS decoupling to 240 pF (72 devices of W 20 um, L 20 um). The same runs then gave -6.7 uV and -0.14 mV at tt, and -12.4 uV and -0.16 mV at ss_hot, with settling unchanged (0.699 ns and 0.976 ns).
