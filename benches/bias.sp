@@ -13,11 +13,39 @@ VGAN gan 0 {vdd*(1-outp_on)}
 VGBP gbp 0 {vdd*outp_on}
 VGBN gbn 0 {vdd*(1-outp_on)}
 
+* ELEMENT REPLICAS
+* The extracted array renumbers its devices, so each checked bus gets a replica element, sized as in dac_array,
+* whose drain a unity-gain source holds at the bus voltage. Without mismatch every element of a bus has this
+* operating point, and the replica draws nothing from the bus
+XRS1 rs1 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC1 rd1 VCAS rs1 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+E1 rd1 0 S1 0 1
+XRS32 rs32 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC32 rd32 VCAS rs32 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+E32 rd32 0 S32 0 1
+XRS33 rs33 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC33 rd33 VCAS rs33 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+E33 rd33 0 S33 0 1
+XRS63 rs63 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC63 rd63 VCAS rs63 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+E63 rd63 0 S63 0 1
+XRSB3 rsb3 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRCB3 rdb3 VCAS rsb3 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+EB3 rdb3 0 B3 0 1
+XRSB2 rsb2 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRCB2 rdb2 VCAS rsb2 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+EB2 rdb2 0 B2 0 1
+XRSB1 rsb1 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRCB1 rdb1 VCAS rsb1 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+EB1 rdb1 0 B1 0 1
+XRSB0 rsb0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRCB0 rdb0 VCAS rsb0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+EB0 rdb0 0 B0 0 1
+
 .control
 set num_threads=1
-* Elements of S1, S32, S33, S63 and of each binary bit, and four weight-16 switches. Without mismatch the
-* elements of one bus share one operating point, so these cover every kind in the array
-set elements = ( r02_c26 r02_c01 r01_c26 r01_c17 r01_c01 r10_c20 r11_c31 r18_c16 )
+* Replicas on S1, S32, S33, S63 and each binary bit, and four weight-16 switches
+set elements = ( 1 32 33 63 b3 b2 b1 b0 )
 set switches = ( 1 32 33 63 )
 
 * CODE 0
@@ -30,11 +58,11 @@ print vbn_v
 let source_margin_0_v = 10
 let cascode_margin_0_v = 10
 foreach e $elements
-  let m = @m.xarray.xms_{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xms_{$e}.msky130_fd_pr__nfet_01v8[vdsat]
+  let m = @m.xrs{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xrs{$e}.msky130_fd_pr__nfet_01v8[vdsat]
   if m < source_margin_0_v
     let source_margin_0_v = m
   end
-  let m = @m.xarray.xmc_{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xmc_{$e}.msky130_fd_pr__nfet_01v8[vdsat]
+  let m = @m.xrc{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xrc{$e}.msky130_fd_pr__nfet_01v8[vdsat]
   if m < cascode_margin_0_v
     let cascode_margin_0_v = m
   end
@@ -57,11 +85,11 @@ op
 let source_margin_1023_v = 10
 let cascode_margin_1023_v = 10
 foreach e $elements
-  let m = @m.xarray.xms_{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xms_{$e}.msky130_fd_pr__nfet_01v8[vdsat]
+  let m = @m.xrs{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xrs{$e}.msky130_fd_pr__nfet_01v8[vdsat]
   if m < source_margin_1023_v
     let source_margin_1023_v = m
   end
-  let m = @m.xarray.xmc_{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xarray.xmc_{$e}.msky130_fd_pr__nfet_01v8[vdsat]
+  let m = @m.xrc{$e}.msky130_fd_pr__nfet_01v8[vds] - @m.xrc{$e}.msky130_fd_pr__nfet_01v8[vdsat]
   if m < cascode_margin_1023_v
     let cascode_margin_1023_v = m
   end

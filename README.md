@@ -17,7 +17,7 @@ miygradientdac is a 10-bit, 100 MS/s current-steering transmit DAC for SKY130 at
 | block | file |
 |---|---|
 | dac_bias | src/dac_bias.spice |
-| dac_array | build/array/dac_array.spice, written by array/gen_map.py |
+| dac_array | build/array/dac_array.spice, written by array/gen_map.py, and its layout build/array/dac_array.gds, drawn by array/draw_array.py |
 | dac_switch | src/dac_switch.spice |
 | dac_latch | src/dac_latch.spice |
 | dac_clkbuf | src/dac_clkbuf.spice |
@@ -85,12 +85,15 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints. It also needs ngspice 45 built with KLU, Yosys with read_slang, Icarus Verilog, the sky130A PDK under $PDK_ROOT, and Python with numpy, pytest and matplotlib.
+The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints. It also needs ngspice 45 built with KLU, Yosys with read_slang, Icarus Verilog, Magic (the element checker extracts the layout with it, and signoff runs it with netgen and KLayout for DRC, LVS and extraction), the sky130A PDK under $PDK_ROOT, and Python with numpy, pytest, matplotlib and gdstk.
 
 ## Use
 
-- `make build` writes the array netlist, the logic netlist of kit cells, the top level and the benches' DC core.
+- `make build` writes the array netlist and its layout, the logic netlist of kit cells, the top level and the benches' DC core.
 - `make` builds and runs the main job: the ten-bit sequence and the 64-code staircase through the whole DAC at tt, with their figures printed and the staircase plot written to build/staircase_tt.png.
-- `make test` runs the unit tests and `signoff run signoff/dac.toml`, with `-j` taken from the free memory (6.5 GB per run).
+- `make test` runs the unit tests, `signoff run signoff/dac_array.toml` (the drawn array alone) and `signoff run signoff/dac.toml`, with `-j` taken from the free memory (6.9 GB per run).
+- `make layout-plot` redraws doc/dac_array.png from the layout.
+- `make crossings` runs the bias, fullscale, crossing and settle benches at the four crossings outside the locked corners (benches/crossings.toml) and prints their table, which doc/crossings.md records. It is not part of CI.
+- `make reset-case` runs the settle bench with RST_N high through the operating point (tests/cases/settle_reset_at_zero.inc) and passes only when the bench refuses the run. It is not part of CI.
 - `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 and the inverter delay table under build/tables/.
 - `make stimulus` rewrites the benches' stimulus files under benches/stim/.
