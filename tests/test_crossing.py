@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_results import assert_fails, figures
+from bench_results import assert_fails, figures, write_dat
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "crossing.py"
@@ -51,15 +51,6 @@ def make_columns(rise_level=0.75, fall_level=0.65, rise_dip=0.05, fall_dip=0.03,
         "v(avdd)": np.full_like(time, AVDD),
         "v(rst_n)": AVDD * ramp(time, release, 0.1e-9),
     }
-
-
-def write_dat(path, columns):
-    """Same layout as ngspice wrdata with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) + " " for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def make_run(folder, columns=None, log=CLEAN_LOG):

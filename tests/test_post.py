@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_results import assert_fails, figures
+from bench_results import assert_fails, figures, write_dat
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
@@ -34,15 +34,6 @@ def write_codes(path, codes):
              f"# stop_ns = {edge_ns(len(codes) - 1) + 10.5:g}",
              "word,code,edge_ns,sample_ns"]
     lines += [f"{j},{code},{edge_ns(j):g},{edge_ns(j) + 9.5:g}" for j, code in enumerate(codes)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def write_dat(path, columns):
-    """Same layout as ngspice wrdata with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) + " " for row in data]
     path.write_text("\n".join(lines) + "\n")
 
 
