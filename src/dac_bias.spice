@@ -46,7 +46,7 @@ XVT VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 
 * DECOUPLING
 * A code step moves every switch common node by about 18 mV through the switch's DIBL. The cascodes' Cgd puts
-* that charge on VCAS, and the unit drains follow VCAS into VBN. 480 pF on VCAS and 33 pF on VBN keep the VBN
+* that charge on VCAS, and the unit drains follow VCAS into VBN. 480 pF on VCAS and 100 pF on VBN keep the VBN
 * kick at the first settled sample inside 20 uV with the extracted array, also at ff, 85 C and 1.62 V with the
 * resistors high, where the common nodes move 33 mV
 XDN1 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
@@ -59,6 +59,26 @@ XDN7 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58
 XDN8 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDN9 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDN10 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN11 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN12 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN13 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN14 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN15 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN16 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN17 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN18 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN19 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN20 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN21 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN22 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN23 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN24 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN25 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN26 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN27 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN28 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN29 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
+XDN30 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDC1 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDC2 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDC3 AVSS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58

@@ -29,3 +29,4 @@ The whole circuit gives the same figures within 0.1 uV and 0.01 mV in the settle
 Once the drawn array was simulated, VCAS carried its wiring as well, and the VBN kick at the first judged sample of the settle bench rose to -11.3 uV at tt, -17.3 uV at ss_cold and -18.9 uV at ss_hot (`signoff sim signoff/dac.toml settle`, extracted array, after the bus shielding of the note on bias coupling). Most of it still arrived through VCAS, which moved 0.44 mV at ss_hot. We tripled the VCAS decoupling to 240 pF (72 devices of W 20 um, L 20 um). The same runs then gave -6.7 uV and -0.14 mV at tt, and -12.4 uV and -0.16 mV at ss_hot, with settling unchanged (0.699 ns and 0.976 ns).
 
 At the crossing outside the locked corners with ff, 85 C, 1.62 V and the resistors high, the common nodes move 33 mV, and the first `make crossings` run refused the settle bench with a VBN kick of -23.8 uV (VCAS -0.28 mV) even with 240 pF. VBN followed VCAS at about 0.085 of its move, as at the other corners, so we doubled the VCAS decoupling to 480 pF (144 devices, about 58,000 um2). doc/crossings.md gives the figures after that change.
+With 480 pF on VCAS that crossing still gave -19.8 uV, 1 % inside the bound, because the part that reaches VBN directly through the unit sources had become the larger one. Tripling the VBN decoupling to 100 pF (30 devices) brought it to -15.3 uV (`signoff sim benches/crossings.toml settle --corner ff_hot_1v62_rhigh`).
