@@ -24,7 +24,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - Replaced by C6. The settle bench prints ``settle.common_node_min_v`` for information.
      - Settle bench at every corner.
-     - Printed: 0.839 V at tt, 0.592 V at ss_cold, 0.647 V at ss_hot, 1.083 V at ff_hot. The crossing bench of C6 is not built yet.
+     - Printed for information by the settle and crossing benches (README). The crossing rows of C6 now hold the crossing itself.
    * - 3
      - Judging samples against an ideal line makes the resistor spread look like nonlinearity. A 10 Mohm shunt on IREF steals 0.57 LSB.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - RST_N sets or clears every latch and the logic to mid-scale. Each transient bench holds RST_N low through the operating point and two clock periods, and refuses a transient-start fallback, a stepping failure or a bias kick beyond its bound.
      - Log and kick checks in every transient post script, with tests on synthetic logs and waveforms.
-     - Met. No bench reported a fallback or stepping failure, at any corner. The case with RST_N released at time zero, which the bench must refuse, is not run yet (pending).
+     - Met. No bench reported a fallback or stepping failure, at any corner. The case with RST_N high through the operating point (``make reset-case``, tt) was at first accepted, because gmin stepping settled every latch and the data overwrote it before the first judged sample. The transient post scripts now also refuse a run whose RST_N is high at time zero, and the case is refused (note "Settle run with RST_N high at the operating point").
    * - 5
      - Headroom is worst at ss, 1.62 V and 85 C, which no planned corner covered.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - minor
      - Every switch gate padded to 17 units.
      - ``settle.gate_cross_spread_ps`` (switches 32, B0, B3).
-     - Printed: 56 ps at tt, 124 ps at ss_cold, 79 ps at ss_hot, 32 ps at ff_hot.
+     - Printed by the settle bench at every corner (README). The latch's paths were balanced (C6), which cut the spread at tt from 56 ps to 12 ps.
    * - 6c
      - "1 ns clock to output" is wrong for set flops at the slow corner.
      - minor
@@ -90,7 +90,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - minor
      - Counted in the CI budget.
      - CPU time per bench.
-     - No fault is built yet.
+     - The latch-crossing and array-swap faults run in CI (README CPU table). The encoder and cascode-bias faults come with the model and the logic bench.
    * - C1
      - VCAS at 1.60 V puts every cascode in triode. The 0 to 1023 step moved VBN 47 uV and VCAS 4.6 mV.
      - serious
@@ -102,13 +102,13 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - KLU, reltol 1e-3, a 1 ns step ceiling and a two-period reset, compared at tt and ss_hot. ``-j`` from the free memory.
      - Comparison runs, CPU time and peak memory in the README.
-     - Met. All of ``signoff run`` took 83 CPU minutes and 29 minutes on 8 cores; each whole-circuit run peaks at 6.0 GB.
+     - Met. All of ``.ci/run`` on a clean clone, with the drawn array and the crossing bench, took 120 CPU minutes and 43 minutes on 8 cores; each whole-circuit run peaks at 6.5 GB.
    * - C3
      - The per-bench CPU budgets did not add up.
      - serious
      - The table counts every run.
      - Sum of the measured CPU times.
-     - Recorded in the README (83 CPU minutes measured against 200).
+     - Recorded in the README (120 CPU minutes measured against 200).
    * - C4
      - d_cosim bridges would drive the latches as ideal sources, and CKB would lose its load.
      - serious
@@ -120,13 +120,13 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - The source and the cascode are held at 50 mV or more, the switch saturated, at every corner.
      - Bias bench rows at every corner.
-     - Met at the four locked corners. The crossings outside the corners are not run yet.
+     - Met at the four locked corners and at the four crossings of ``make crossings`` (doc/crossings.md). The least switch margin, 145 mV, is at ff, 85 C, 1.62 V with the resistors high.
    * - C6
      - A common-node dip cannot separate a reversed crossing from a normal one at every corner.
      - serious
      - A crossing bench prints the crossing voltage as a fraction of the swing, held at 0.55 or more.
      - Crossing row and the planted latch-crossing fault.
-     - Open. The crossing bench is not built yet (pending).
+     - Met. The crossing bench found the first cut crossing at 0.54 on the rising edge at ss_cold, a skew between the latch's true and complement paths. The paths were balanced (note "Latch crossing skew"), and both edges now cross at 0.75 or more at every locked corner and crossing. The planted fault (last driver stage widths swapped) fails both rows at every corner.
    * - C7
      - A lever checked on the settled samples alone could move VBN past its bound unseen.
      - minor
@@ -139,3 +139,15 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - A DC bench reads the full-scale current through an ammeter with every source on OUTP and then on OUTN, held to 10.0 mA within 2 % by project rows.
      - Full-scale bench at every corner.
      - Met: 9.998 to 10.002 mA on both outputs at every corner.
+   * - L1
+     - LVS merges parallel devices, so two elements exchanged between buses in the drawn array would still match, and the gradient scheme would be lost unseen.
+     - serious
+     - array/check_elements.py extracts the layout with Magic, places every device by its position and checks each element's bus, gates and ground against the map.
+     - ``element_placement`` row of signoff/dac_array.toml, its garbled-netlist tests, and the planted array-swap fault.
+     - Met. 0 of 1,024 elements and 132 dummies misplaced; the fault (two elements' tracks exchanged) passes LVS and is caught with 2.
+   * - L2
+     - The first drawing ran VBN and VCAS straps across every bus track. The extracted settle bench at tt saw a VBN kick of -98.6 uV against 20 uV, since the buses move about 18 mV with the outputs.
+     - serious
+     - VBN and VCAS are fed from the array's right-hand edge, where no track runs, and an AVSS rail shields each bus channel. Bus-to-VBN coupling fell from 0.89 pF to 0.011 pF. VCAS decoupling rose to 480 pF and VBN decoupling to 100 pF for margin at the ff, 1.62 V crossing.
+     - Settle and staircase benches on the extracted array at every corner and crossing.
+     - Met (README, doc/crossings.md). Notes "Bus coupling into the array bias" and "VBN kick after a code step".

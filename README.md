@@ -27,15 +27,15 @@ miygradientdac is a 10-bit, 100 MS/s current-steering transmit DAC for SKY130 at
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/dac.toml -j 3` on this tree (the same check as CI), which ended SIGNOFF OPEN. Every block is simulated as its transistor schematic, with the logic as sky130_fd_sc_hd cells at transistor level. No block is drawn yet, so no figure comes from an extracted layout, and the model rows are not measured yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each with `-j 3`. The first ended SIGNOFF PASS and the second SIGNOFF OPEN. In every bench dac_array is its extracted layout (Magic, capacitance only) and the other blocks are their transistor schematics, with the logic as sky130_fd_sc_hd cells at transistor level. signoff's table calls such rows "met on the schematic", because not every block is drawn. The model rows are not measured yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| unit_sigma, sigma(I)/I over 30 fixed-seed samples | at most 1.0 % | 0.53 % | | | | schematic, mismatch bench |
-| staircase, worst settled sample of the 64-code MSB staircase (LSB) | at most 1 | 0.019 | 0.040 | 0.032 | 0.022 | schematic, staircase bench |
-| settling, 511 to 512 into 0.5 LSB (ns) | at most 8 | 1.31 | 1.77 | 1.81 | 1.00 | schematic, settle bench |
-| power at 100 MS/s (mW) | at most 48 | 19.36 | | | | schematic, whole bench |
-| function_typical, worst settled sample of 24 ten-bit codes (LSB) | at most 1 | 0.016 | | | | schematic, whole bench |
+| unit_sigma, sigma(I)/I over 30 fixed-seed samples | at most 1.0 % | 0.471 % | | | | extracted array, mismatch bench, in both configurations |
+| staircase, worst settled sample of the 64-code MSB staircase (LSB) | at most 1 | 0.0085 | 0.016 | 0.015 | 0.0097 | extracted array, staircase bench |
+| settling, 511 to 512 into 0.5 LSB (ns) | at most 8 | 0.70 | 1.02 | 0.98 | 0.65 | extracted array, settle bench |
+| power at 100 MS/s (mW) | at most 48 | 19.40 | | | | extracted array, whole bench |
+| function_typical, worst settled sample of 24 ten-bit codes (LSB) | at most 1 | 0.0068 | | | | extracted array, whole bench |
 | inl, dnl, sfdr_10m, model_agreement | | not measured | | | | the model is not built yet |
 | logic bench, reset test and flow rows | | not measured | | | | not built yet |
 
@@ -43,45 +43,60 @@ The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| full-scale current through OUTP, every source on OUTP (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | schematic, fullscale bench |
-| full-scale current through OUTN, every source on OUTN (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | schematic, fullscale bench |
-| unit source Vds - Vdsat, codes 0 and 1023 (mV) | at least 50 | 199 | 113 | 148 | 206 | schematic, bias bench |
-| cascode Vds - Vdsat, codes 0 and 1023 (mV) | at least 50 | 321 | 240 | 116 | 486 | schematic, bias bench |
-| weight-16 switch Vds - Vdsat, codes 0 and 1023 (mV) | at least 0 | 322 | 339 | 189 | 304 | schematic, bias bench |
+| full-scale current through OUTP, every source on OUTP (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
+| full-scale current through OUTN, every source on OUTN (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
+| unit source Vds - Vdsat, codes 0 and 1023 (mV) | at least 50 | 199 | 113 | 148 | 206 | bias bench |
+| cascode Vds - Vdsat, codes 0 and 1023 (mV) | at least 50 | 321 | 240 | 116 | 486 | bias bench |
+| weight-16 switch Vds - Vdsat, codes 0 and 1023 (mV) | at least 0 | 322 | 339 | 189 | 304 | bias bench |
+| switch gates' crossing level when GP rises (fraction of the swing) | at least 0.55 | 0.806 | 0.820 | 0.848 | 0.775 | crossing bench |
+| switch gates' crossing level when GP falls (fraction of the swing) | at least 0.55 | 0.777 | 0.787 | 0.813 | 0.748 | crossing bench |
+| elements off their assigned bus | at most 0 | 0 | | | | element checker on the extracted array, signoff/dac_array.toml |
+
+signoff/dac_array.toml also holds the drawn array to zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, both met: 2,312 devices and 71 ports match. The array takes 447,915 um2 and its extracted wiring 47.8 pF. The planted faults both failed their rows at every corner they run at: the latch driver with its last stage's widths exchanged crossed at 0.11 to 0.14 (rising) and 0.09 to 0.12 (falling), and two elements with exchanged bus tracks passed LVS and gave 2 misplaced elements.
 
 Printed for information by the same run:
 
 | figure | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
 | one LSB of V(OUTN) - V(OUTP) (mV) | 0.973 | 1.061 | 1.185 | 0.896 | settle |
-| VBN kick at the first judged sample (uV, bound 20) | -7.5 | -13.6 | -14.7 | -9.7 | settle, staircase |
-| VCAS kick at the first judged sample (mV, bound 2) | -0.31 | -0.23 | -0.36 | -0.45 | settle, staircase |
-| lowest common node during the 511 to 512 step (V) | 0.839 | 0.592 | 0.647 | 1.083 | settle |
-| spread of switch-gate crossing times, switches 32, B0, B3 (ps) | 56 | 124 | 79 | 32 | settle |
+| VBN kick at the first judged sample (uV, bound 20) | -4.2 | -6.5 | -8.2 | -5.4 | settle, staircase |
+| VCAS kick at the first judged sample (mV, bound 2) | -0.07 | -0.05 | -0.08 | -0.10 | settle, staircase |
+| lowest common node during the 511 to 512 step (V) | 0.871 | 0.630 | 0.679 | 1.105 | settle |
+| spread of switch-gate crossing times, switches 32, B0, B3 (ps) | 12 | 17 | 13 | 12 | settle |
+| lowest common node during the crossing steps (V) | 0.890 | 0.649 | 0.697 | 1.134 | crossing |
+| latch delay, CK to the gates' crossing (ns) | 0.64 | 0.98 | 0.93 | 0.49 | crossing |
 | VCAS (V) | 1.229 | 1.126 | 1.217 | 1.238 | bias |
 
-The staircase at tt and its error against the endpoint line (staircase bench, schematic):
+The staircase at tt and its error against the endpoint line (staircase bench, extracted array, the same CI run):
 
 ![staircase at tt](doc/staircase_tt.png)
 
+The drawn array (array/draw_array.py, plotted by array/plot_array.py):
+
+![dac_array layout](doc/dac_array.png)
+
+The same benches at the four crossings outside the locked corners (ss at -40 C and 85 C with the passives low, ff at 85 C and 1.62 V with the passives low and high) meet every row; doc/crossings.md has the table.
+
 ### CPU time and memory
 
-Each ngspice run uses one thread. The times are those ngspice reports for each run of the same signoff run, on an 8-core machine with three runs side by side. The whole run took 83 CPU minutes and 29 minutes of wall time; `.ci/run` on a clean clone, with the unit tests, took 87 CPU minutes and 31 minutes.
+Each ngspice run uses one thread. The times are those ngspice reports for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took 120 CPU minutes and 43 minutes of wall time, within the budget of 200 CPU minutes and 60 minutes on 8 cores.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|
-| mismatch | DC of bias, array, switches and loads | about 15 s | 2.1 GB | 30 samples at tt |
-| bias | two DC points of the same core | 17 to 33 s | 2.1 GB | 4 corners |
+| mismatch | DC of bias, array, switches and loads | about 20 s | 2.1 GB | 30 samples at tt, in each of the two configurations |
+| bias | two DC points of the same core with element replicas | 17 to 35 s | 2.1 GB | 4 corners |
 | fullscale | two DC points of the same core | 18 to 28 s | 2.1 GB | 4 corners |
-| settle | whole circuit, 95.5 ns | 2.6 to 3.2 min | 6.0 GB | 4 corners |
-| staircase | whole circuit, 685.5 ns | 13.0 to 14.9 min | 6.0 GB | 4 corners |
-| whole | whole circuit, 285.5 ns | 6.5 min | 6.0 GB | tt |
+| crossing | one latch, one weight-16 switch with 16 elements, bias, clock buffer and loads, 32 ns | 3 to 4 s | 0.15 GB | 4 corners, and 4 more under each of the two crossing faults |
+| settle | whole circuit, 95.5 ns | 3.5 to 4.0 min | 6.5 GB | 4 corners |
+| staircase | whole circuit, 685.5 ns | 16.5 to 18.2 min | 6.5 GB | 4 corners |
+| whole | whole circuit, 285.5 ns | 9.2 min | 6.5 GB | tt |
+| array layout | DRC, LVS, extraction and the element checker | 15, 13, 13 and 2 s | 0.53 GB | once, and the checker again under the array-swap fault |
 
-The levers that brought the transients into the CI budget, and the comparison runs that allowed them, are in the note "CPU time of the whole-circuit transients" under doc/notes.
+The bias and fullscale times were measured before the array was drawn; their runs do not print their own. The levers that brought the transients into the CI budget, and the comparison runs that allowed them, are in the note "CPU time of the whole-circuit transients" under doc/notes. The whole-circuit runs grew from 6.0 GB to 6.5 GB with the balanced latch, the extra decoupling and the extracted array's capacitors.
 
 ### Open items
 
-signoff/pending lists every row and part that is not met or not built yet, with its reason. In short: the real-number model and its rows, the logic's bench, reset test and flow, the drawn and extracted array with its element checker, the crossing bench, the four planted faults, the datasheet and the runs at the crossings outside the locked corners.
+signoff/pending lists every row and part that is not met or not built yet, with its reason. In short: the real-number model and its rows, the logic's bench, reset test and flow, the encoder and cascode-bias faults, and the datasheet.
 
 ## Tools
 

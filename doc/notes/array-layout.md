@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/dac_array.toml -j 2` on the ext
 | array_swap fault | caught, 2 misplaced |
 | wiring capacitance, all nets | 47.8 pF |
 
-The schematic gives unit_sigma = 0.00526 on the same 30 seeds (`signoff sim signoff/dac_array.toml mismatch --corner tt --schematic`). Extraction renumbers and reorders the devices, so a sample most likely draws different mismatch values at each position, and 30 samples leave about 13% of statistical spread on a sigma.
+The schematic gives unit_sigma = 0.00526 on the same 30 seeds (`signoff sim signoff/dac_array.toml mismatch --corner tt --schematic`). Extraction renumbers and reorders the devices, so a sample most likely draws different mismatch values at each position, and 30 samples leave about 13% of statistical spread on a sigma. After the bias decoupling grew (note "VBN kick after a code step"), the clean-clone CI run gave 0.00471 with the same seeds, most likely because the added devices change which draw each element receives.
 
 The extracted buses carry more wiring than the estimates that the schematic held before the array was drawn, mostly coupling between neighbouring tracks and trunks.
 
