@@ -73,21 +73,20 @@ def cut(cell, layer, x_center, y_center, size):
     rect(cell, layer, x_center - half, y_center - half, x_center + half, y_center + half)
 
 
-def cut_row(cell, layer, x0, x1, y_center, size, pitch):
-    count = (x1 - x0 - size) // pitch + 1
+def cut_starts(low, high, size, pitch):
+    count = (high - low - size) // pitch + 1
     span = (count - 1) * pitch + size
-    start = x0 + (x1 - x0 - span) // 10 * 5
-    for index in range(count):
-        x = start + index * pitch
+    start = low + (high - low - span) // 10 * 5
+    return [start + index * pitch for index in range(count)]
+
+
+def cut_row(cell, layer, x0, x1, y_center, size, pitch):
+    for x in cut_starts(x0, x1, size, pitch):
         rect(cell, layer, x, y_center - size // 2, x + size, y_center + size // 2)
 
 
 def cut_column(cell, layer, x_center, y0, y1, size, pitch):
-    count = (y1 - y0 - size) // pitch + 1
-    span = (count - 1) * pitch + size
-    start = y0 + (y1 - y0 - span) // 10 * 5
-    for index in range(count):
-        y = start + index * pitch
+    for y in cut_starts(y0, y1, size, pitch):
         rect(cell, layer, x_center - size // 2, y, x_center + size // 2, y + size)
 
 
