@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case clean
+.PHONY: all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case flow plots clean
 
 all: build main
 
@@ -42,6 +42,19 @@ main: build
 	signoff sim signoff/dac.toml whole --corner tt
 	signoff sim signoff/dac.toml staircase --corner tt
 	$(PYTHON) benches/post/plot_staircase.py --dir $(MAIN_RUN).staircase/spec/staircase/tt --png build/staircase_tt.png
+
+# ROUTED LOGIC
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow
+
+# DATASHEET PLOTS
+# From the runs of the last `make signoff`: the 511 to 512 step and the model's INL, DNL and 10 MHz spectrum at tt
+SIGNOFF_SPEC := build/signoff/dac/spec
+
+plots:
+	cd benches/post && $(PYTHON) plot_settle.py --dir ../../$(SIGNOFF_SPEC)/settle/tt --png ../../doc/settle_tt.png
+	cd benches/post && $(PYTHON) plot_staircase.py --dir ../../$(SIGNOFF_SPEC)/staircase/tt --png ../../doc/staircase_tt.png
+	$(PYTHON) model/plot_model.py --dir $(SIGNOFF_SPEC)/model/tt/model --out doc
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the crossings of the ranges that the locked corners leave out

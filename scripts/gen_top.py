@@ -5,6 +5,7 @@ from pathlib import Path
 UNARY = 63
 BINARY = 4
 MIDSCALE_SET = 32          # thermometer bits that reset to 1 for code 512
+MODEL_STEP_SOURCE = 32     # the unary source whose switch the model bench steps
 WIRE_FF = {"out": 200, "gate": 10, "ck": 300, "ckb": 150}
 
 # Switch pair width in um by weight. The binary widths hold each common node within 3 mV of a unary one at tt
@@ -85,13 +86,78 @@ def lines_of_core():
     return out + [""]
 
 
+def lines_of_model_core():
+    out = ["* Core of the model bench, written by scripts/gen_top.py", ""]
+    out += ["* BIAS AND ARRAY"]
+    out.append("XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias")
+    out.append(f"XARRAY {BUSES} VBN VCAS 0 dac_array")
+    out.append("VAVDD AVDD 0 {vdd}")
+    out.append("IREF AVDD IREF 78.2u")
+    out.append("RREF AVDD IREF 1G")
+    out.append("CREF AVDD IREF 1p")
+
+    out += ["", "* SWITCHES"]
+    for k in range(1, UNARY + 1):
+        out.append(f"XSW{k} S{k} outp_sw outn_sw GP{k} GN{k} 0 dac_switch w={SWITCH_WIDTH[16]:g}")
+    for bit in range(BINARY):
+        out.append(f"XSWB{bit} B{bit} outp_sw outn_sw GPB{bit} GNB{bit} 0 dac_switch w={SWITCH_WIDTH[2 ** bit]:g}")
+    out.append(f"XSWD BD AVDD AVDD AVDD AVDD 0 dac_switch w={SWITCH_WIDTH[1]:g}")
+
+    out += ["", "* AMMETERS AND LOAD", "* The loads have their own supply, whose AC source gives the output admittance of the array"]
+    out.append("VMP OUTP outp_sw 0")
+    out.append("VMN OUTN outn_sw 0")
+    out.append("VLOAD LOADVDD 0 {vdd} ac 1")
+    out.append("XLOAD OUTP OUTN LOADVDD 0 dac_load")
+
+    out += ["", "* WIRE ESTIMATES OF DAC_TOP"]
+    out.append(f"CWP OUTP 0 {WIRE_FF['out']}f")
+    out.append(f"CWN OUTN 0 {WIRE_FF['out']}f")
+    gates = [f"{side}{k}" for k in range(1, UNARY + 1) for side in ("GP", "GN")]
+    gates += [f"{side}B{bit}" for bit in range(BINARY) for side in ("GP", "GN")]
+    for gate in gates:
+        out.append(f"CW{gate} {gate} 0 {WIRE_FF['gate']}f")
+    return out + [""]
+
+
+def lines_of_staircase_gates():
+    out = ["* Gate drives of the model bench's staircase at code 0, written by scripts/gen_top.py", ""]
+    out += ["* The deck steers source k to OUTP for code 16k. The binary bits stay on OUTN"]
+    for k in range(1, UNARY + 1):
+        out.append(f"VGP{k} GP{k} 0 0")
+        out.append(f"VGN{k} GN{k} 0 {{vdd}}")
+    for bit in range(BINARY):
+        out.append(f"VGPB{bit} GPB{bit} 0 0")
+        out.append(f"VGNB{bit} GNB{bit} 0 {{vdd}}")
+    return out + [""]
+
+
+def lines_of_step_gates():
+    out = ["* Gate drives of the model bench's unit step, written by scripts/gen_top.py", ""]
+    out += [f"* Mid-scale driver levels. Source {MODEL_STEP_SOURCE} has its own latch in the deck"]
+    for k in range(1, UNARY + 1):
+        if k == MODEL_STEP_SOURCE:
+            continue
+        high, low = ("{vdd}", "0") if k <= MIDSCALE_SET else ("0", "{vdd}")
+        out.append(f"VGP{k} GP{k} 0 {high}")
+        out.append(f"VGN{k} GN{k} 0 {low}")
+    for bit in range(BINARY):
+        out.append(f"VGPB{bit} GPB{bit} 0 0")
+        out.append(f"VGNB{bit} GNB{bit} 0 {{vdd}}")
+    return out + [""]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="src/dac_top.spice")
     parser.add_argument("--core", default="benches/core.inc")
+    parser.add_argument("--model-dir", default="benches/model")
     args = parser.parse_args()
     Path(args.out).write_text("\n".join(lines_of_top()))
     Path(args.core).write_text("\n".join(lines_of_core()))
+    model = Path(args.model_dir)
+    (model / "core.inc").write_text("\n".join(lines_of_model_core()))
+    (model / "staircase_gates.inc").write_text("\n".join(lines_of_staircase_gates()))
+    (model / "step_gates.inc").write_text("\n".join(lines_of_step_gates()))
 
 
 if __name__ == "__main__":

@@ -29,3 +29,16 @@ def test_core_steers_mid_scale_groups():
     group_a = [fields[0] for fields in switches if fields[4] == "gap"]
     assert group_a == [f"XSW{k}" for k in range(1, 33)] + ["XSWB0"]
     assert len(switches) == 63 + 4 + 1
+
+
+def test_committed_model_bench_files_match_generator():
+    model = ROOT / "benches" / "model"
+    assert (model / "core.inc").read_text() == "\n".join(gen_top.lines_of_model_core())
+    assert (model / "staircase_gates.inc").read_text() == "\n".join(gen_top.lines_of_staircase_gates())
+    assert (model / "step_gates.inc").read_text() == "\n".join(gen_top.lines_of_step_gates())
+
+
+def test_model_step_gates_leave_the_stepped_source_to_its_latch():
+    drives = [line.split()[0] for line in gen_top.lines_of_step_gates() if line.startswith("VG")]
+    assert f"VGP{gen_top.MODEL_STEP_SOURCE}" not in drives
+    assert len(drives) == 2 * (63 - 1 + 4)

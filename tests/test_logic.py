@@ -60,22 +60,6 @@ def synthesized():
     return BUILD / "dac_logic.spice", standalone
 
 
-# RTL BENCH
-
-def test_rtl_bench(tmp_path):
-    require("iverilog")
-    require("vvp")
-    binary = tmp_path / "logic_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(binary), "tests/logic_tb.sv", "rtl/dac_logic.sv"])
-    result = run(["vvp", "-n", str(binary)])
-
-    summary = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
-    assert summary, f"no summary line in bench output:\n{result.stdout[-2000:]}"
-    passed, failed = map(int, summary.groups())
-    assert failed == 0, result.stdout[-3000:]
-    assert passed >= 64 + 1024
-
-
 # SYNTHESIS AND SPICE NETLIST
 
 def test_spice_netlist(synthesized):

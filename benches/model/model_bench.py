@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+
+UNARY = 63
+OUTPUT_ELEMENTS = 1023      # every element but BD
+STEP_SOURCE = 32            # the source whose latch and switch make the unit step
+BUS_ELEMENTS = {f"S{k}": 16 for k in range(1, UNARY + 1)}
+BUS_ELEMENTS.update({"B3": 8, "B2": 4, "B1": 2, "B0": 1, "BD": 1})
+BINARY_BITS = 4
+DEVICE = "sky130_fd_pr__nfet_01v8"
+MISMATCH_SEED = 11          # the kit's mismatch draw of the array in the DC deck
+STEP_DRIVER = "sky130_fd_sc_hd__clkinv_1"
+STEP_EDGES_NS = (15.0, 25.0)    # sampling edges of the step deck's falling and rising steps
+SETTLED_BEFORE_NS = 0.5     # settled level taken this long before each sampling edge
+STOP_NS = 35.0
+NGSPICE_MINUTES = 10
+
+
+class BenchError(Exception):
+    pass
+
+
+# ARRAY ELEMENTS
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def array_elements(netlist_text):
+    """Unit-source device names of dac_array, by the bus that their cascode drains onto."""
+    body = None
+    for line in logical_lines(netlist_text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
+            body = []
+        elif keyword == ".ends" and body is not None:
+            break
+        elif body is not None:
+            body.append(fields)
+    if body is None:
+        raise BenchError("no dac_array subcircuit in the netlist")
+
+    sources = {}
+    cascodes = {}
+    for fields in body:
+        if not fields[0].upper().startswith("X") or DEVICE not in fields:
+            continue
+        if fields.index(DEVICE) != 5:
+            raise BenchError(f"unparsed device line: {' '.join(fields)}")
+        name, drain, gate, source = fields[0], fields[1], fields[2], fields[3]
+        if gate == "VBN":
+            if drain in sources:
+                raise BenchError(f"two unit sources share drain {drain}")
+            sources[drain] = name
+        elif gate == "VCAS":
+            if source in cascodes:
+                raise BenchError(f"two cascodes share source {source}")
+            cascodes[source] = drain
+
+    elements = {bus: [] for bus in BUS_ELEMENTS}
+    for node, name in sources.items():
+        bus = cascodes.get(node)
+        if bus is None:
+            raise BenchError(f"unit source {name} has no cascode")
+        if bus not in elements:
+            raise BenchError(f"unit source {name} drains through its cascode onto {bus}, not a bus")
+        elements[bus].append(name)
+    if len(cascodes) != len(sources):
+        raise BenchError(f"{len(cascodes)} cascodes for {len(sources)} unit sources")
+    for bus, count in BUS_ELEMENTS.items():
+        if len(elements[bus]) != count:
+            raise BenchError(f"bus {bus} has {len(elements[bus])} elements, expected {count}")
+    return elements
+
+
+def current_vector(device):
+    return f"@m.xarray.{device.lower()}.m{DEVICE}[id]"
+
+
+# DECKS
+
+def spiceinit():
+    # Without ng_nomodcheck and the HSPICE compatibility the kit's models take minutes to expand
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa", ""])
+
+
+def staircase_deck(header, netlist, elements, vdd):
+    out = ["miygradientdac model bench, DC staircase with the kit's mismatch", f".include {header}"]
+    out.append("* the kit's mismatch is switched on here, whatever the corner's header says")
+    out.append(".param MC_MM_SWITCH=1")
+    out.append(f".option seed={MISMATCH_SEED}")
+    out.append(f".include {netlist}")
+    out.append(f".include {ROOT / 'benches/model/core.inc'}")
+    out.append(f".include {ROOT / 'benches/model/staircase_gates.inc'}")
+    out.append("* KLU reorders the 15,000 equations of the extracted array in milliseconds where Sparse takes seconds")
+    out.append(".option klu")
+    out.append("* Every operating point starts from outputs near mid-swing. Without it each needs gmin stepping")
+    out.append(f".nodeset v(outp)={vdd - 0.25:.3f} v(outn)={vdd - 0.25:.3f}")
+    out += [".control", "set num_threads=1"]
+
+    out += ["", "* ELEMENT DRAWS AT CODE 0", "op", "let outn_zero = v(outn)", "print outn_zero"]
+    for bus, names in elements.items():
+        for name in names:
+            out.append(f"echo element {bus} {name}")
+            out.append(f"print {current_vector(name)}")
+    out += ["let load_n = (v(loadvdd) - v(outn)) / i(vmn)", "print load_n"]
+
+    out += ["", "* OUTPUT ADMITTANCE OF 1023 ELEMENTS ON OUTN"]
+    out += ["ac lin 1 1 1", "let admittance_n = real(i(vmn)) / real(v(outn))", "print admittance_n"]
+
+    out += ["", "* STAIRCASE", "op", "echo code 0", "let stair = v(outn) - v(outp)", "print stair"]
+    for k in range(1, UNARY + 1):
+        out += [f"alter vgp{k} dc = {vdd:g}", f"alter vgn{k} dc = 0", "op"]
+        out += [f"echo code {16 * k}", "let stair = v(outn) - v(outp)", "print stair"]
+    out += ["let load_p = (v(loadvdd) - v(outp)) / i(vmp)", "print load_p"]
+    out += ["echo end of staircase", "rusage all", ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def kit_cell(name):
+    """One standard cell's subcircuit from the kit's SPICE library, which a command bench must bring itself."""
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not path.is_file():
+        raise BenchError(f"missing kit cell library {path}")
+    lines = path.read_text().splitlines()
+    for start, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            for end in range(start, len(lines)):
+                if lines[end].split()[:1] == [".ends"]:
+                    return "\n".join(lines[start:end + 1]) + "\n"
+    raise BenchError(f"no subcircuit {name} in {path}")
+
+
+def step_deck(header, netlist, driver):
+    out = ["miygradientdac model bench, unit step of one switch cell", f".include {header}"]
+    out.append(f".include {netlist}")
+    out.append(f".include {driver}")
+    out.append(f".include {ROOT / 'benches/model/core.inc'}")
+    out.append(f".include {ROOT / 'benches/model/step_gates.inc'}")
+    out.append(".option klu")
+    out.append(f".include {ROOT / 'benches/model/step.inc'}")
+    out += [".control", "set num_threads=1", "save v(ck) v(outp) v(outn)", f"tran 100p {STOP_NS}n"]
+    out += ["set wr_singlescale", "set wr_vecnames", "wrdata step.dat v(ck) v(outp) v(outn)"]
+    out += ["echo end of step", "rusage all", ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+# RESULTS
+
+NUMBER = r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)"
+
+
+def printed_value(line, name):
+    match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*{NUMBER}\s*", line, re.IGNORECASE)
+    if match is None:
+        raise BenchError(f"expected '{name} = number', read: {line.strip()!r}")
+    return float(match.group(1))
+
+
+def parse_staircase_log(text, elements):
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not any(line.strip() == "end of staircase" for line in lines):
+        raise BenchError("the staircase deck did not reach its end")
+
+    def after(marker, name):
+        found = [index for index, line in enumerate(lines[:-1]) if line.strip() == marker]
+        if len(found) != 1:
+            raise BenchError(f"'{marker}' appears {len(found)} times in the staircase log")
+        return printed_value(lines[found[0] + 1], name)
+
+    def named(name):
+        found = [line for line in lines if re.match(rf"\s*{re.escape(name)}\s*=", line, re.IGNORECASE)]
+        if len(found) != 1:
+            raise BenchError(f"'{name}' printed {len(found)} times in the staircase log")
+        return printed_value(found[0], name)
+
+    currents = {}
+    for bus, names in elements.items():
+        currents[bus] = [after(f"element {bus} {name}", current_vector(name)) * 1e6 for name in names]
+    loads = {"OUTP": named("load_p"), "OUTN": named("load_n")}
+    for side, value in loads.items():
+        if not 30.0 < value < 80.0:
+            raise BenchError(f"load resistance of {side} reads {value:.2f} ohm")
+    return {
+        "element_currents_ua": currents,
+        "transistor_staircase_v": [after(f"code {16 * k}", "stair") for k in range(UNARY + 1)],
+        "outn_zero_v": named("outn_zero"),
+        "admittance_n_s": named("admittance_n"),
+        "load_ohm": 0.5 * (loads["OUTP"] + loads["OUTN"]),
+    }
+
+
+def element_output_resistance(admittance):
+    """One element's output resistance through its switch, from the AC admittance of OUTN at code 0."""
+    if not admittance > 0:
+        raise BenchError(f"output admittance of OUTN is {admittance}, not positive")
+    return OUTPUT_ELEMENTS / admittance
+
+
+def unit_step(time, ck, differential, edge_ns, next_edge_ns):
+    """Delay from the CK edge and time constant of one step, fitted as a delayed single exponential."""
+    avdd_half = 0.5 * (ck.max() + ck.min())
+    start = (edge_ns - 2.0) * 1e-9
+    stop = (edge_ns + 2.0) * 1e-9
+    t_ck = measure.crossing_time(time, ck - avdd_half, np.zeros_like(ck), start, stop)
+
+    initial = measure.value_at(time, differential, (edge_ns - SETTLED_BEFORE_NS) * 1e-9)
+    final = measure.value_at(time, differential, (next_edge_ns - SETTLED_BEFORE_NS) * 1e-9)
+    step = final - initial
+    if abs(step) < 1e-4:
+        raise BenchError(f"no step at the {edge_ns} ns edge")
+    remaining = (differential - final) / (initial - final)
+
+    def first_below(fraction):
+        t, r = measure.window(time, remaining, t_ck, (next_edge_ns - SETTLED_BEFORE_NS) * 1e-9)
+        index = np.nonzero(r <= fraction)[0]
+        if index.size == 0 or index[0] == 0:
+            raise BenchError(f"the step at {edge_ns} ns never falls to {fraction} of its size")
+        i = index[0]
+        return t[i - 1] + (fraction - r[i - 1]) * (t[i] - t[i - 1]) / (r[i] - r[i - 1])
+
+    t_half = first_below(0.5)
+    t_tenth = first_below(0.1)
+    tau = (t_tenth - t_half) / math.log(5.0)
+    delay = t_half - t_ck - tau * math.log(2.0)
+    return {"delay_ns": delay * 1e9, "tau_ns": tau * 1e9, "step_v": step}
+
+
+def step_parameters(waves):
+    """Delay and time constant of the unit step, as the mean of its falling and rising edge."""
+    time = waves["time"]
+    differential = measure.column(waves, "outn") - measure.column(waves, "outp")
+    ck = measure.column(waves, "ck")
+    steps = [unit_step(time, ck, differential, STEP_EDGES_NS[0], STEP_EDGES_NS[1]),
+             unit_step(time, ck, differential, STEP_EDGES_NS[1], STOP_NS)]
+    if not (steps[0]["step_v"] < 0 < steps[1]["step_v"]):
+        raise BenchError("the unit steps moved the wrong way: source 32 leaving OUTP must lower V(OUTN) - V(OUTP)")
+    return {"delay_ns": float(np.mean([step["delay_ns"] for step in steps])),
+            "tau_ns": float(np.mean([step["tau_ns"] for step in steps]))}
+
+
+# RUNS
+
+def run_ngspice(deck_path, log_path):
+    (deck_path.parent / ".spiceinit").write_text(spiceinit())
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
+    except FileNotFoundError:
+        raise BenchError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_path.name} ran past {NGSPICE_MINUTES} minutes") from None
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck_path.name}; see {log_path}")
+    if re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice reported an error on {deck_path.name}; see {log_path}")
+    measure.check_run_log(log_path)
+    return result.stdout
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    path = Path(value)
+    if not path.is_file():
+        raise BenchError(f"{name} names a missing file {path}")
+    return path
+
+
+def supply_voltage():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    if not 1.0 < vdd < 2.5:
+        raise BenchError(f"SIGNOFF_VDD of {vdd} V is outside the part's range")
+    return vdd
+
+
+def transistor_parameters(work, header, netlist, vdd):
+    elements = array_elements(netlist.read_text())
+
+    staircase_path = work / "model_staircase.sp"
+    staircase_path.write_text(staircase_deck(header, netlist, elements, vdd))
+    dc = parse_staircase_log(run_ngspice(staircase_path, work / "model_staircase.log"), elements)
+
+    step_path = work / "model_step.sp"
+    driver = work / "step_driver.spice"
+    driver.write_text(kit_cell(STEP_DRIVER))
+    step_path.write_text(step_deck(header, netlist, driver))
+    run_ngspice(step_path, work / "model_step.log")
+    steps = step_parameters(measure.read_waveforms(work / "step.dat"))
+
+    draws = np.array([value for values in dc["element_currents_ua"].values() for value in values])
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "avdd_v": vdd,
+        "load_ohm": dc["load_ohm"],
+        "unit_current_ua": float(draws.mean()),
+        "unit_sigma_ratio": float(draws.std(ddof=1) / draws.mean()),
+        "element_currents_ua": dc["element_currents_ua"],
+        "element_rout_ohm": element_output_resistance(dc["admittance_n_s"]),
+        "rout_reference_v": dc["outn_zero_v"],
+        "step_delay_ns": steps["delay_ns"],
+        "step_tau_ns": steps["tau_ns"],
+        "transistor_staircase_v": dc["transistor_staircase_v"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block simulations of the model bench, then the model.")
+    parser.add_argument("--work", required=True, help="run folder")
+    parser.add_argument("--params-only", action="store_true", help="stop after writing params.json")
+    args = parser.parse_args(argv)
+
+    work = Path(args.work).resolve()
+    try:
+        work.mkdir(parents=True, exist_ok=True)
+        vdd = supply_voltage()
+        params = transistor_parameters(work, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), vdd)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    params_path = work / "params.json"
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"unit_current_ua = {params['unit_current_ua']:.5g}")
+    print(f"element_rout_gohm = {params['element_rout_ohm'] * 1e-9:.4g}")
+    print(f"step_delay_ns = {params['step_delay_ns']:.4g}")
+    print(f"step_tau_ns = {params['step_tau_ns']:.4g}")
+    print(f"load_ohm = {params['load_ohm']:.5g}")
+    if args.params_only:
+        return 0
+
+    with open(work / "model.log", "w") as log:
+        result = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"),
+                                 "--params", str(params_path), "--work", str(work / "model")],
+                                cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        print(f"model bench: the model run failed (exit {result.returncode}); see {work / 'model.log'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,213 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+BUSES = list(model_bench.BUS_ELEMENTS)
+
+
+# ARRAY ELEMENTS
+
+def element_lines(counts=None, device="sky130_fd_pr__nfet_01v8"):
+    counts = counts or model_bench.BUS_ELEMENTS
+    lines = []
+    index = 0
+    for bus, count in counts.items():
+        for _ in range(count):
+            lines.append(f"X{index} n{index} VBN AVSS AVSS {device} w=5 l=5.2")
+            lines.append(f"X{index + 5000} {bus} VCAS n{index} AVSS {device} w=5\n+ l=0.5")
+            index += 1
+    return lines
+
+
+def netlist(lines):
+    ports = " ".join(BUSES) + " VBN VCAS AVSS"
+    body = "\n".join(lines)
+    return f"* extracted\n.subckt dac_array {ports}\nC1 S1 AVSS 1f\n{body}\nX9999 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2\n.ends\n"
+
+
+def test_elements_of_the_generated_array():
+    elements = model_bench.array_elements((ROOT / "build" / "array" / "dac_array.spice").read_text())
+    assert {bus: len(names) for bus, names in elements.items()} == model_bench.BUS_ELEMENTS
+    assert "XMS_R01_C01" in elements["B3"]
+    assert "XMS_R01_C02" in elements["S48"]
+
+
+def test_elements_by_bus_with_continuation_lines():
+    elements = model_bench.array_elements(netlist(element_lines()))
+    assert elements["S1"] == [f"X{index}" for index in range(16)]
+    assert elements["BD"] == ["X1023"]
+    assert model_bench.current_vector("X7") == "@m.xarray.x7.msky130_fd_pr__nfet_01v8[id]"
+
+
+def test_missing_cascode_fails():
+    lines = [line for line in element_lines() if not line.startswith("X5000 ")]
+    with pytest.raises(BenchError, match="no cascode"):
+        model_bench.array_elements(netlist(lines))
+
+
+def test_cascode_off_the_buses_fails():
+    lines = [line.replace("X5003 S1 ", "X5003 net_7 ") for line in element_lines()]
+    with pytest.raises(BenchError, match="not a bus"):
+        model_bench.array_elements(netlist(lines))
+
+
+def test_wrong_element_count_fails():
+    counts = dict(model_bench.BUS_ELEMENTS, S5=15, S6=17)
+    with pytest.raises(BenchError, match="bus S5 has 15"):
+        model_bench.array_elements(netlist(element_lines(counts)))
+
+
+def test_unparsed_device_line_fails():
+    lines = element_lines()
+    lines[0] = "X0 n0 VBN AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2"
+    with pytest.raises(BenchError, match="unparsed"):
+        model_bench.array_elements(netlist(lines))
+
+
+def test_netlist_without_the_array_fails():
+    with pytest.raises(BenchError, match="no dac_array"):
+        model_bench.array_elements(".subckt dac_bias A B\n.ends\n")
+
+
+# STAIRCASE LOG
+
+def staircase_log(elements, drop=None, extra=""):
+    lines = ["outn_zero = 1.29"]
+    for bus, names in elements.items():
+        for name in names:
+            lines.append(f"element {bus} {name}")
+            lines.append(f"{model_bench.current_vector(name)} = 9.8e-06")
+    lines += ["load_n = 50.2", "admittance_n = 4.0e-07"]
+    for k in range(64):
+        lines += [f"code {16 * k}", f"stair = {-0.5 + 0.0157 * k:.6f}"]
+    lines += ["load_p = 49.8", "end of staircase"]
+    if drop:
+        lines = [line for line in lines if line != drop]
+    return "\n".join(lines) + extra + "\n"
+
+
+@pytest.fixture(scope="module")
+def elements():
+    return model_bench.array_elements(netlist(element_lines()))
+
+
+def test_staircase_log_known_values(elements):
+    result = model_bench.parse_staircase_log(staircase_log(elements), elements)
+    assert result["element_currents_ua"]["B2"] == pytest.approx([9.8] * 4)
+    assert result["transistor_staircase_v"][0] == pytest.approx(-0.5)
+    assert result["transistor_staircase_v"][63] == pytest.approx(-0.5 + 0.0157 * 63)
+    assert result["load_ohm"] == pytest.approx(50.0)
+    assert result["admittance_n_s"] == pytest.approx(4.0e-7)
+
+
+def test_staircase_log_missing_code_fails(elements):
+    with pytest.raises(BenchError, match="code 512"):
+        model_bench.parse_staircase_log(staircase_log(elements, drop="code 512"), elements)
+
+
+def test_staircase_log_without_end_fails(elements):
+    with pytest.raises(BenchError, match="end"):
+        model_bench.parse_staircase_log(staircase_log(elements, drop="end of staircase"), elements)
+
+
+def test_staircase_log_garbled_value_fails(elements):
+    text = staircase_log(elements).replace("stair = -0.5", "stair = -0.5.0", 1)
+    with pytest.raises(BenchError, match="stair"):
+        model_bench.parse_staircase_log(text, elements)
+
+
+def test_staircase_log_repeated_figure_fails(elements):
+    with pytest.raises(BenchError, match="printed 2 times"):
+        model_bench.parse_staircase_log(staircase_log(elements, extra="\nload_p = 49.8"), elements)
+
+
+def test_staircase_log_load_off_range_fails(elements):
+    text = staircase_log(elements).replace("load_n = 50.2", "load_n = 5.02")
+    with pytest.raises(BenchError, match="OUTN"):
+        model_bench.parse_staircase_log(text, elements)
+
+
+def test_output_resistance_from_admittance():
+    assert model_bench.element_output_resistance(1023 / 2.0e9) == pytest.approx(2.0e9)
+    with pytest.raises(BenchError):
+        model_bench.element_output_resistance(-1e-7)
+
+
+# UNIT STEP
+
+def step_waves(delay_ns, tau_ns, first_sign=-1.0):
+    time = np.arange(0.0, 35.0, 0.005) * 1e-9
+    ck = np.where((time * 1e9 % 10.0) >= 5.3, 1.8, 0.0)
+    step = 0.0313
+    level = np.full_like(time, 0.0)
+    for edge, sign in ((15.3, first_sign), (25.3, -first_sign)):
+        start = (edge + delay_ns) * 1e-9
+        rising = np.where(time > start, 1.0 - np.exp(-(time - start) / (tau_ns * 1e-9)), 0.0)
+        level = level + sign * step * rising
+    outp = 1.55 - level / 2
+    outn = 1.55 + level / 2
+    return {"time": time, "ck": ck, "outp": outp, "outn": outn}
+
+
+def test_step_recovers_delay_and_time_constant():
+    result = model_bench.step_parameters(step_waves(0.30, 0.20))
+    assert result["delay_ns"] == pytest.approx(0.30, abs=0.01)
+    assert result["tau_ns"] == pytest.approx(0.20, rel=0.02)
+
+
+def test_step_tells_time_constants_apart():
+    slow = model_bench.step_parameters(step_waves(0.30, 0.40))
+    assert slow["tau_ns"] == pytest.approx(0.40, rel=0.02)
+    assert slow["delay_ns"] == pytest.approx(0.30, abs=0.01)
+
+
+def test_step_the_wrong_way_fails():
+    with pytest.raises(BenchError, match="wrong way"):
+        model_bench.step_parameters(step_waves(0.30, 0.20, first_sign=1.0))
+
+
+def test_missing_step_fails():
+    waves = step_waves(0.30, 0.20)
+    waves["outn"] = waves["outp"].copy()
+    with pytest.raises(BenchError, match="no step"):
+        model_bench.step_parameters(waves)
+
+
+def test_step_without_clock_column_fails():
+    waves = step_waves(0.30, 0.20)
+    del waves["ck"]
+    with pytest.raises(measure.MeasureError):
+        model_bench.step_parameters(waves)
+
+
+# ENVIRONMENT
+
+def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert model_bench.main(["--work", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_HEADER" in captured.err
+
+
+def test_supply_outside_the_range_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "18")
+    with pytest.raises(BenchError):
+        model_bench.supply_voltage()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8 V")
+    with pytest.raises(BenchError):
+        model_bench.supply_voltage()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert math.isclose(model_bench.supply_voltage(), 1.62)
