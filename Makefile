@@ -48,13 +48,16 @@ flow:
 	$(PYTHON) flow/run_flow.py --work build/flow
 
 # DATASHEET PLOTS
-# From the runs of the last `make signoff`: the 511 to 512 step and the model's INL, DNL and 10 MHz spectrum at tt
-SIGNOFF_SPEC := build/signoff/dac/spec
+# From the runs of the last `make signoff`: the 511 to 512 step, the staircase, the model's INL, DNL and
+# 10 MHz spectrum at tt, and the routed logic
+SIGNOFF_SPEC ?= build/signoff/dac/spec
+SPEC_DIR = $(abspath $(SIGNOFF_SPEC))
 
 plots:
-	cd benches/post && $(PYTHON) plot_settle.py --dir ../../$(SIGNOFF_SPEC)/settle/tt --png ../../doc/settle_tt.png
-	cd benches/post && $(PYTHON) plot_staircase.py --dir ../../$(SIGNOFF_SPEC)/staircase/tt --png ../../doc/staircase_tt.png
-	$(PYTHON) model/plot_model.py --dir $(SIGNOFF_SPEC)/model/tt/model --out doc
+	cd benches/post && $(PYTHON) plot_settle.py --dir $(SPEC_DIR)/settle/tt --png $(CURDIR)/doc/settle_tt.png
+	cd benches/post && $(PYTHON) plot_staircase.py --dir $(SPEC_DIR)/staircase/tt --png $(CURDIR)/doc/staircase_tt.png
+	$(PYTHON) model/plot_model.py --dir $(SPEC_DIR)/model/tt/model --out doc
+	$(PYTHON) flow/plot_layout.py --work $(SPEC_DIR)/flow/tt --png doc/dac_logic.png
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the crossings of the ranges that the locked corners leave out

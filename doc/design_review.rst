@@ -17,8 +17,8 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - Sequential switching taken in row-major order needs a row gradient about 4.5 times steeper than a column gradient for the same 4 LSB, and the scheme's residue for such seeds alone passes 0.5 LSB.
      - serious
      - Sequential order follows each seed's own gradient axis. The row-major reading is printed for information.
-     - Model bench, gradient-only 99th percentile over 500 seeds.
-     - Open. The model is not built yet (pending ``model``).
+     - Model bench, gradient-only 99th percentile over 500 seeds, and the scheme comparison in tests/test_model_gradients.py.
+     - Met. The joint gradient alone gives an INL 99th percentile of 0.246 LSB with the own-axis scale and 0.401 LSB with the row-major one. With the measured mismatch the inl row reads 0.334 to 0.372 LSB over the corners. The scheme is below random-walk and sequential switching for linear, quadratic and joint gradients, with no listed miss.
    * - 2
      - A latch crossing turned low turns both switches off for a moment, but the output still settles inside 8 ns, so the settling row cannot catch it.
      - serious
@@ -60,13 +60,13 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - minor
      - A 4 ns window from CKB rising to the latch inputs.
      - Flow setup and hold rows.
-     - Open. The flow is not built yet (pending).
+     - Met. The SDC asks for R2's outputs 1.12 ns before CK rises (1 ns plus the 0.12 ns CK to CKB skew of dac_clkbuf at ss, -40 C). Worst setup slack 1.269 ns at the slow library, worst hold slack 0.207 ns at the fast one, with a 5 % derate and the routed parasitics.
    * - 6d
      - A long transient of the whole circuit inside the model bench would not fit CI.
      - minor
      - The model's transistor staircase is a DC sweep.
      - CI time of the model bench.
-     - Open. The model is not built yet.
+     - Met. The staircase is 64 operating points with KLU (M1), and the whole bench takes about 2.3 CPU minutes a corner.
    * - 6e
      - The CI time table left out the array layout checks and the fault reruns.
      - minor
@@ -90,7 +90,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - minor
      - Counted in the CI budget.
      - CPU time per bench.
-     - The latch-crossing and array-swap faults run in CI (README CPU table). The encoder and cascode-bias faults come with the model and the logic bench.
+     - All four faults run in CI (README CPU table). The cascode-bias fault reruns the model bench at four corners, about 9 CPU minutes.
    * - C1
      - VCAS at 1.60 V puts every cascode in triode. The 0 to 1023 step moved VBN 47 uV and VCAS 4.6 mV.
      - serious
@@ -102,13 +102,13 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - KLU, reltol 1e-3, a 1 ns step ceiling and a two-period reset, compared at tt and ss_hot. ``-j`` from the free memory.
      - Comparison runs, CPU time and peak memory in the README.
-     - Met. All of ``.ci/run`` on a clean clone, with the drawn array and the crossing bench, took 120 CPU minutes and 43 minutes on 8 cores; each whole-circuit run peaks at 6.5 GB.
+     - Met. All of ``.ci/run`` on a clean clone, with the model bench, the logic bench, the flow and all four faults, took 140 CPU minutes and 56 minutes on 8 cores; each whole-circuit run peaks at 6.5 GB.
    * - C3
      - The per-bench CPU budgets did not add up.
      - serious
      - The table counts every run.
      - Sum of the measured CPU times.
-     - Recorded in the README (120 CPU minutes measured against 200).
+     - Recorded in the README (140 CPU minutes measured against 200).
    * - C4
      - d_cosim bridges would drive the latches as ideal sources, and CKB would lose its load.
      - serious
@@ -151,3 +151,21 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - VBN and VCAS are fed from the array's right-hand edge, where no track runs, and an AVSS rail shields each bus channel. Bus-to-VBN coupling fell from 0.89 pF to 0.011 pF. VCAS decoupling rose to 480 pF and VBN decoupling to 100 pF for margin at the ff, 1.62 V crossing.
      - Settle and staircase benches on the extracted array at every corner and crossing.
      - Met (README, doc/crossings.md). Notes "Bus coupling into the array bias" and "VBN kick after a code step".
+   * - M1
+     - Every operating point of the model bench's DC core needed gmin stepping, and Sparse reordered 15,000 equations at each one, so 64 codes took about 9 minutes at one corner against a budget of 4 for the whole bench.
+     - serious
+     - ``.nodeset`` of both outputs near mid-swing and KLU. A slow transient staircase was tried and dropped, since its settled samples moved 0.2 to 0.5 mV with the error control.
+     - CPU time of the model bench, same output values with both solvers.
+     - Met (note "Operating points of the model bench").
+   * - M2
+     - RST_N forces the latch drivers' outputs but not their storage. A bench that releases RST_N before any CK edge hands the switches back to whatever state the operating point left in the slave; at ss, 85 C the step deck started with a wrong switch state.
+     - minor
+     - Every bench releases RST_N after the first sampling edge, and the datasheet asks for RST_N low over at least one CK rising edge with the clock running.
+     - Model bench's step deck at every corner.
+     - Met (note "Latch state at reset release").
+   * - M3
+     - The first candidate for the cascode-bias fault, the VCAS diode drawn 0.5 um long, left the unit sources just inside triode, where their spread falls rather than rises, and moved no model figure past its limit.
+     - minor
+     - The planted slip is the diode's width with a slipped decimal point. The shorter diode stays covered by the bias bench's source_saturation rows, where it reads -4 to -53 mV against the 50 mV floor.
+     - ``cascode_bias`` fault against the inl row.
+     - Met. In CI the fault gives inl figures of 0.84 to 1.51 LSB over the four corners (note "The cascode-bias fault and the model").

@@ -58,14 +58,14 @@ def lines_of_top():
     return out
 
 
+def bias_and_array_lines():
+    return ["* BIAS AND ARRAY", "XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias", f"XARRAY {BUSES} VBN VCAS 0 dac_array",
+            "VAVDD AVDD 0 {vdd}", "IREF AVDD IREF 78.2u", "RREF AVDD IREF 1G"]
+
+
 def lines_of_core():
     out = ["* DC core of the benches, written by scripts/gen_top.py", ""]
-    out += ["* BIAS AND ARRAY"]
-    out.append("XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias")
-    out.append(f"XARRAY {BUSES} VBN VCAS 0 dac_array")
-    out.append("VAVDD AVDD 0 {vdd}")
-    out.append("IREF AVDD IREF 78.2u")
-    out.append("RREF AVDD IREF 1G")
+    out += bias_and_array_lines()
     out.append("CTAIL VBT 0 1p")
 
     out += ["", "* SWITCHES", "* Group a (S1 to S32 and B0) steers to OUTP at mid-scale, group b (S33 to S63, B1 to B3) to OUTN"]
@@ -88,12 +88,7 @@ def lines_of_core():
 
 def lines_of_model_core():
     out = ["* Core of the model bench, written by scripts/gen_top.py", ""]
-    out += ["* BIAS AND ARRAY"]
-    out.append("XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias")
-    out.append(f"XARRAY {BUSES} VBN VCAS 0 dac_array")
-    out.append("VAVDD AVDD 0 {vdd}")
-    out.append("IREF AVDD IREF 78.2u")
-    out.append("RREF AVDD IREF 1G")
+    out += bias_and_array_lines()
     out.append("CREF AVDD IREF 1p")
 
     out += ["", "* SWITCHES"]
@@ -119,31 +114,32 @@ def lines_of_model_core():
     return out + [""]
 
 
-def lines_of_staircase_gates():
-    out = ["* Gate drives of the model bench's staircase at code 0, written by scripts/gen_top.py", ""]
-    out += ["* The deck steers source k to OUTP for code 16k. The binary bits stay on OUTN"]
+def gate_drive_lines(on_outp, skip=()):
+    """Driver levels of every unary source (on_outp: the sources steered to OUTP), the binary bits on OUTN."""
+    out = []
     for k in range(1, UNARY + 1):
-        out.append(f"VGP{k} GP{k} 0 0")
-        out.append(f"VGN{k} GN{k} 0 {{vdd}}")
-    for bit in range(BINARY):
-        out.append(f"VGPB{bit} GPB{bit} 0 0")
-        out.append(f"VGNB{bit} GNB{bit} 0 {{vdd}}")
-    return out + [""]
-
-
-def lines_of_step_gates():
-    out = ["* Gate drives of the model bench's unit step, written by scripts/gen_top.py", ""]
-    out += [f"* Mid-scale driver levels. Source {MODEL_STEP_SOURCE} has its own latch in the deck"]
-    for k in range(1, UNARY + 1):
-        if k == MODEL_STEP_SOURCE:
+        if k in skip:
             continue
-        high, low = ("{vdd}", "0") if k <= MIDSCALE_SET else ("0", "{vdd}")
+        high, low = ("{vdd}", "0") if k in on_outp else ("0", "{vdd}")
         out.append(f"VGP{k} GP{k} 0 {high}")
         out.append(f"VGN{k} GN{k} 0 {low}")
     for bit in range(BINARY):
         out.append(f"VGPB{bit} GPB{bit} 0 0")
         out.append(f"VGNB{bit} GNB{bit} 0 {{vdd}}")
-    return out + [""]
+    return out
+
+
+def lines_of_staircase_gates():
+    out = ["* Gate drives of the model bench's staircase at code 0, written by scripts/gen_top.py", ""]
+    out += ["* The deck steers source k to OUTP for code 16k. The binary bits stay on OUTN"]
+    return out + gate_drive_lines(on_outp=()) + [""]
+
+
+def lines_of_step_gates():
+    out = ["* Gate drives of the model bench's unit step, written by scripts/gen_top.py", ""]
+    out += [f"* Mid-scale driver levels. Source {MODEL_STEP_SOURCE} has its own latch in the deck"]
+    midscale = range(1, MIDSCALE_SET + 1)
+    return out + gate_drive_lines(on_outp=midscale, skip=(MODEL_STEP_SOURCE,)) + [""]
 
 
 def main():

@@ -35,13 +35,8 @@ def main(argv=None):
 
     def figures():
         words, _, waves = measure.load_run(args, "settle")
-        zero, full, step, final = settle.find_words(words)
+        step, final, differential, lsb = settle.major_carry(waves, words)
         time = waves["time"]
-        differential = measure.vdiff(waves)
-        lsb = (measure.value_at(time, differential, full["sample"])
-               - measure.value_at(time, differential, zero["sample"])) / 1023
-        if not lsb > 0:
-            raise measure.MeasureError(f"output does not rise with the code (lsb = {lsb:g} V)")
         settle_ns = settle.settle_time(time, differential, step, final, lsb) * 1e9
         target = measure.value_at(time, differential, final["sample"])
         t, v = measure.window(time, differential, step["edge"] - WINDOW_BEFORE, step["edge"] + WINDOW_AFTER)

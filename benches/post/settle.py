@@ -22,6 +22,18 @@ def find_words(words):
     raise measure.MeasureError("no 511, 512, 512 word sequence")
 
 
+def major_carry(waves, words):
+    """The words of the 511 to 512 step, the differential output and its LSB from codes 0 and 1023."""
+    zero, full, step, final = find_words(words)
+    time = waves["time"]
+    differential = measure.vdiff(waves)
+    lsb = (measure.value_at(time, differential, full["sample"])
+           - measure.value_at(time, differential, zero["sample"])) / 1023
+    if not lsb > 0:
+        raise measure.MeasureError(f"output does not rise with the code (lsb = {lsb:g} V)")
+    return step, final, differential, lsb
+
+
 def settle_time(time, differential, step, final_word, lsb):
     final = measure.value_at(time, differential, final_word["sample"])
     t, v = measure.window(time, differential, step["edge"], final_word["sample"])
@@ -86,13 +98,8 @@ def main(argv=None):
 
     def figures():
         words, _, waves = measure.load_run(args, "settle")
-        zero, full, step, final = find_words(words)
+        step, final, differential, lsb = major_carry(waves, words)
         time = waves["time"]
-        differential = measure.vdiff(waves)
-        lsb = (measure.value_at(time, differential, full["sample"])
-               - measure.value_at(time, differential, zero["sample"])) / 1023
-        if not lsb > 0:
-            raise measure.MeasureError(f"output does not rise with the code (lsb = {lsb:g} V)")
 
         result = {
             "lsb_mv": lsb * 1e3,

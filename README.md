@@ -23,11 +23,14 @@ miygradientdac is a 10-bit, 100 MS/s current-steering transmit DAC for SKY130 at
 | dac_clkbuf | src/dac_clkbuf.spice |
 | dac_load | src/dac_load.spice |
 | dac_top | src/dac_top.spice, written by scripts/gen_top.py |
-| dac_logic | rtl/dac_logic.sv, synthesised to sky130_fd_sc_hd by scripts/synth_logic.tcl |
+| dac_logic | rtl/dac_logic.sv, synthesised to sky130_fd_sc_hd by scripts/synth_logic.tcl, routed by flow/run_flow.py |
+| model | model/dac_model.sv, the real-number model of everything from the latch inputs to the loads |
+
+The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each with `-j 3`. The first ended SIGNOFF PASS and the second SIGNOFF OPEN. In every bench dac_array is its extracted layout (Magic, capacitance only) and the other blocks are their transistor schematics, with the logic as sky130_fd_sc_hd cells at transistor level. signoff's table calls such rows "met on the schematic", because not every block is drawn. The model rows are not measured yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each with `-j 3`. Both ended SIGNOFF PASS. In every bench dac_array is its extracted layout (Magic, capacitance only) and the other blocks are their transistor schematics, with the logic as sky130_fd_sc_hd cells at transistor level. signoff's table calls such rows "met on the schematic", because not every block is drawn. Model rows come from the model bench, which simulates its own blocks at each corner and then runs the SystemVerilog model over 500 seeds.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -36,8 +39,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | settling, 511 to 512 into 0.5 LSB (ns) | at most 8 | 0.70 | 1.02 | 0.98 | 0.65 | extracted array, settle bench |
 | power at 100 MS/s (mW) | at most 48 | 19.40 | | | | extracted array, whole bench |
 | function_typical, worst settled sample of 24 ten-bit codes (LSB) | at most 1 | 0.0068 | | | | extracted array, whole bench |
-| inl, dnl, sfdr_10m, model_agreement | | not measured | | | | the model is not built yet |
-| logic bench, reset test and flow rows | | not measured | | | | not built yet |
+| inl, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.372 | 0.334 | 0.336 | model, model bench |
+| dnl, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.146 | 0.153 | 0.142 | 0.143 | model, model bench |
+| sfdr_10m, 1st percentile of 500 seeds (dBc) | at least 60 | 72.8 | 71.7 | 73.6 | 73.5 | model, model bench |
+| model_agreement, rms against the transistors' 64-code DC staircase (LSB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0004 | model and extracted array, model bench |
+| inl_stretch (LSB) | at most 0.3, stretch | 0.352 | 0.372 | 0.334 | 0.336 | model, missed, gates nothing |
+| sfdr_1m_stretch (dBc) | at least 70, stretch | 72.8 | 71.7 | 73.6 | 73.5 | model |
+| logic_bench, logic_codes, logic_reset | 0, at least 64, 0 | 0, 64, 0 | | | | Icarus: RTL and model, reset test on RTL and kit-cell netlist |
+| logic_setup, logic_hold (ns) | at least 0 | 1.269, 0.207 | | | | OpenROAD flow, slow and fast libraries, 5 % derate |
+| logic_routing | 0 | 0 | | | | OpenROAD flow |
 
 The project's own rows, from the same run:
 
@@ -52,7 +62,14 @@ The project's own rows, from the same run:
 | switch gates' crossing level when GP falls (fraction of the swing) | at least 0.55 | 0.777 | 0.787 | 0.813 | 0.748 | crossing bench |
 | elements off their assigned bus | at most 0 | 0 | | | | element checker on the extracted array, signoff/dac_array.toml |
 
-signoff/dac_array.toml also holds the drawn array to zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, both met: 2,312 devices and 71 ports match. The array takes 447,915 um2 and its extracted wiring 47.8 pF. The planted faults both failed their rows at every corner they run at: the latch driver with its last stage's widths exchanged crossed at 0.11 to 0.14 (rising) and 0.09 to 0.12 (falling), and two elements with exchanged bus tracks passed LVS and gave 2 misplaced elements.
+signoff/dac_array.toml also holds the drawn array to zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, both met: 2,312 devices and 71 ports match. The array takes 447,915 um2 and its extracted wiring 47.8 pF. The four planted faults failed their rows at every corner they run at:
+
+| fault | patch | row | figure under the fault |
+|---|---|---|---|
+| latch driver's last stage with its widths exchanged, so the gates cross low | signoff/faults/latch_crossing.patch | crossing_rise, crossing_fall | 0.11 to 0.14 and 0.09 to 0.12 |
+| two elements with exchanged bus tracks, which LVS accepts | signoff/faults/array_swap.patch | element_placement | 2 misplaced |
+| encoder row code compared with > where >= belongs | signoff/faults/encoder_off_by_one.patch | logic_bench | 6844 failures |
+| VCAS diode 6.3 um wide where 0.63 um belongs | signoff/faults/cascode_bias.patch | inl | 0.84 to 1.51 LSB |
 
 Printed for information by the same run:
 
@@ -66,6 +83,13 @@ Printed for information by the same run:
 | lowest common node during the crossing steps (V) | 0.890 | 0.649 | 0.697 | 1.134 | crossing |
 | latch delay, CK to the gates' crossing (ns) | 0.64 | 0.98 | 0.93 | 0.49 | crossing |
 | VCAS (V) | 1.229 | 1.126 | 1.217 | 1.238 | bias |
+| unit current, mean of 1024 elements with the kit's mismatch (uA) | 9.806 | 9.810 | 9.800 | 9.804 | model |
+| unit spread of the same 1024 elements (%) | 0.458 | 0.547 | 0.396 | 0.404 | model |
+| element output resistance through its switch (Gohm) | 2.65 | 1.63 | 0.99 | 2.08 | model |
+| step delay from CK rising and time constant (ns) | 0.32, 0.19 | 0.56, 0.17 | 0.49, 0.22 | 0.17, 0.27 | model |
+| INL of the gradient alone, 99th percentile, own-axis and row-major scale (LSB) | 0.246, 0.401 | | | | model, the same at every corner |
+
+The model's 10 MHz and 1 MHz SFDR figures are equal: the settled model has no memory, both coherent tones visit the same 1024 codes in another order, and the single-pole settling adds no distortion.
 
 The staircase at tt and its error against the endpoint line (staircase bench, extracted array, the same CI run):
 
@@ -79,7 +103,7 @@ The same benches at the four crossings outside the locked corners (ss at -40 C a
 
 ### CPU time and memory
 
-Each ngspice run uses one thread. The times are those ngspice reports for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took 120 CPU minutes and 43 minutes of wall time, within the budget of 200 CPU minutes and 60 minutes on 8 cores.
+Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took 140 CPU minutes and 56 minutes of wall time, within the budget of 200 CPU minutes and 60 minutes on 8 cores.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|
@@ -87,20 +111,23 @@ Each ngspice run uses one thread. The times are those ngspice reports for each r
 | bias | two DC points of the same core with element replicas | 17 to 35 s | 2.1 GB | 4 corners |
 | fullscale | two DC points of the same core | 18 to 28 s | 2.1 GB | 4 corners |
 | crossing | one latch, one weight-16 switch with 16 elements, bias, clock buffer and loads, 32 ns | 3 to 4 s | 0.15 GB | 4 corners, and 4 more under each of the two crossing faults |
-| settle | whole circuit, 95.5 ns | 3.5 to 4.0 min | 6.5 GB | 4 corners |
-| staircase | whole circuit, 685.5 ns | 16.5 to 18.2 min | 6.5 GB | 4 corners |
-| whole | whole circuit, 285.5 ns | 9.2 min | 6.5 GB | tt |
+| settle | whole circuit, 95.5 ns | 3.0 to 3.6 min | 6.5 GB | 4 corners |
+| staircase | whole circuit, 685.5 ns | 15.0 to 17.7 min | 6.5 GB | 4 corners |
+| whole | whole circuit, 285.5 ns | 8.1 min | 6.5 GB | tt |
+| model | DC staircase of 64 codes with the kit's mismatch and one AC point (61 to 75 s), a unit step of one switch cell (45 to 49 s), then 500 seeds of the model in Icarus (18 to 21 s) | 2.1 to 2.3 min | 2.5 GB | 4 corners, and 4 more under the cascode-bias fault |
+| logic | logic bench and reset test in Icarus, RTL and kit-cell netlist | about 5 s | small | once, and again under the encoder fault |
+| flow | OpenROAD flow of dac_logic to detailed routing, then timing at the slow and fast corners | 107 s on 2 cores | 0.63 GB | once |
 | array layout | DRC, LVS, extraction and the element checker | 15, 13, 13 and 2 s | 0.53 GB | once, and the checker again under the array-swap fault |
 
 The bias and fullscale times were measured before the array was drawn; their runs do not print their own. The levers that brought the transients into the CI budget, and the comparison runs that allowed them, are in the note "CPU time of the whole-circuit transients" under doc/notes. The whole-circuit runs grew from 6.0 GB to 6.5 GB with the balanced latch, the extra decoupling and the extracted array's capacitors.
 
 ### Open items
 
-signoff/pending lists every row and part that is not met or not built yet, with its reason. In short: the real-number model and its rows, the logic's bench, reset test and flow, the encoder and cascode-bias faults, and the datasheet.
+signoff/pending lists every row and part that is not met or not built yet, with its reason, and is empty. The stretch row inl_stretch is missed (0.334 to 0.372 LSB against 0.3) and gates nothing; the datasheet gives what meeting it would take.
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints. It also needs ngspice 45 built with KLU, Yosys with read_slang, Icarus Verilog, Magic (the element checker extracts the layout with it, and signoff runs it with netgen and KLayout for DRC, LVS and extraction), the sky130A PDK under $PDK_ROOT, and Python with numpy, pytest, matplotlib and gdstk.
+The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints. It also needs ngspice 45 built with KLU, Yosys with read_slang, Icarus Verilog 13 (the model, the logic bench and the reset test, which also reads the kit's Verilog models of sky130_fd_sc_hd), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (the routed flow of the logic, platform sky130hd), Magic (the element checker extracts the layout with it, and signoff runs it with netgen and KLayout for DRC, LVS and extraction), `patch`, the sky130A PDK under $PDK_ROOT, and Python with numpy, pytest, matplotlib and gdstk. `make plots` also uses Pillow, which comes with matplotlib.
 
 ## Use
 
@@ -108,6 +135,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 - `make` builds and runs the main job: the ten-bit sequence and the 64-code staircase through the whole DAC at tt, with their figures printed and the staircase plot written to build/staircase_tt.png.
 - `make test` runs the unit tests, `signoff run signoff/dac_array.toml` (the drawn array alone) and `signoff run signoff/dac.toml`, with `-j` taken from the free memory (6.9 GB per run).
 - `make layout-plot` redraws doc/dac_array.png from the layout.
+- `make flow` runs the OpenROAD flow of dac_logic into build/flow and prints its slack and violations.
+- `make plots` redraws the datasheet's curves (doc/settle_tt.png, doc/staircase_tt.png, doc/model_inl_dnl.png, doc/model_spectrum_10m.png, doc/dac_logic.png) from the runs of the last `make signoff`.
 - `make crossings` runs the bias, fullscale, crossing and settle benches at the four crossings outside the locked corners (benches/crossings.toml) and prints their table, which doc/crossings.md records. It is not part of CI.
 - `make reset-case` runs the settle bench with RST_N high through the operating point (tests/cases/settle_reset_at_zero.inc) and passes only when the bench refuses the run. It is not part of CI.
 - `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 and the inverter delay table under build/tables/.

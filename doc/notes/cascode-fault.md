@@ -8,4 +8,4 @@ That slip lowers VCAS from 1.22 V to 0.97 V at ss, 85 C, and leaves the unit sou
 
 ## Fix
 
-The planted fault is now a slipped decimal point in the diode's width (6.3 um where 0.63 um belongs). VCAS falls to 0.71 to 0.77 V, the unit sources run deep in triode and follow their cascodes' thresholds, and the unit spread grows to 1.9 %. The model bench gives an inl figure of 0.95 LSB at ss, 85 C and 0.98 LSB at tt against the 0.5 LSB row. The smaller slip stays covered by the bias bench's saturation rows.
+The planted fault is now a slipped decimal point in the diode's width (6.3 um where 0.63 um belongs). VCAS falls to 0.71 to 0.77 V, the unit sources run deep in triode and follow their cascodes' thresholds, and the unit spread grows to 1.9 %. The model bench gives an inl figure of 0.95 LSB at ss, 85 C and 0.98 LSB at tt against the 0.5 LSB row, and in CI the fault is caught at every corner with 0.84 to 1.51 LSB. The smaller slip stays covered by the bias bench's saturation rows.

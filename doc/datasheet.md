@@ -1,0 +1,111 @@
+# miygradientdac datasheet
+
+miygradientdac is a 10-bit, 100 MS/s current-steering DAC for the transmit path of a SKY130 radio. It runs from 1.62 to 1.98 V over -40 to 85 C and sinks 10 mA full scale into a 50 ohm load per side. It is segmented as 6 unary bits and 4 binary bits, and every LSB of current comes from one unit element of a 32 x 32 array of cascoded nfet_01v8 sources. The elements are placed by the two-dimensional gradient-error tolerant switching scheme of "A 12-bit current steering DAC with 2-dimensional gradient-error tolerant switching scheme" (Journal of Semiconductors 31(10), 2010, Section 2), so linear and quadratic gradients cancel without trimming or calibration.
+
+## Design
+
+D[9:0] is registered on CKB by dac_logic, whose row-column encoder, T(8n+m) = a_m b_n + b_(n+1), turns the six MSBs into 63 thermometer lines. The four LSBs pass through the same two register stages. 67 latch drivers take the word on the rising edge of CK and drive the gates of 68 NMOS switch pairs with a crossing point shifted high, so both switches of a pair are never off together. Each pair steers one source of the array to OUTP or OUTN. Source k of array B (16 elements) is thermometer bit k, and source 64 is cut into the binary bits B3 to B0 (8, 4, 2 and 1 elements) and one dummy element BD that always goes to AVDD. dac_bias copies IREF into the array's gate bias VBN and sets the cascode bias VCAS from a separate diode, so it has no loop and no start-up state. dac_clkbuf turns the differential clock into CK for the latches and CKB for the logic.
+
+| block | what it is |
+|---|---|
+| dac_bias | wide-swing cascode bias, 8 reference elements, VCAS diode fed by a mirrored copy of IREF, 100 pF on VBN and 480 pF on VCAS |
+| dac_array | 1024 unit elements (W/L 5/5.2 um source, 5/0.5 um cascode) and a ring of 132 dummies, drawn at 12 x 26.5 um pitch, 447,915 um2 |
+| dac_switch | NMOS pair, 0.5 um per LSB at weight 16, every gate padded to the same load |
+| dac_latch | master-slave latch with set and clear, driver stages with a 5:1 pull-up |
+| dac_clkbuf | differential receiver and tapered inverters for CK and CKB |
+| dac_load | kit poly resistor of 50 ohm and 2 pF MIM capacitor per side |
+| dac_logic | encoder and two register stages, 164 sky130_fd_sc_hd cells, routed in 89 x 89 um |
+
+![dac_array layout](dac_array.png)
+
+![dac_logic routed](dac_logic.png)
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 1.62 to 1.98 V | array, bias, switches, latches, clock buffer, loads |
+| DVDD, DVSS | supply | 1.62 to 1.98 V | logic |
+| IREF | input | 78.2 uA into the pin | reference current, from a source of 1 Gohm or more |
+| CLKP, CLKN | input | 0.8 Vpp differential or more about 0.9 V | sample clock, 100 MHz |
+| D[9:0] | input | CMOS, offset binary | data, valid 0 to 2 ns after CK rises, taken on the next CK falling edge |
+| RST_N | input | CMOS, low active | sets the logic and the latch drivers to mid-scale (code 512) |
+| OUTP, OUTN | output | AVDD minus 0 to 0.5 V | code k sinks k x I_LSB through OUTP and 1023 - k through OUTN |
+
+V(OUTN) - V(OUTP) = (2k - 1023) x I_LSB x R_L, so one LSB of the differential output is about 0.98 mV at 27 C. A code reaches the switches on the second CK rising edge after the one that launched it, that is 2.5 clock periods after D is taken. RST_N must stay low while the operating point is set and for at least one CK rising edge with the clock running, because it forces the latch outputs but the latches take the mid-scale word from the logic only on a clock edge (note "Latch state at reset release"). The flow times its release 1 to 5 ns after CK falls.
+
+## Performance
+
+The figures come from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run` on signoff/dac_array.toml and signoff/dac.toml. dac_array is its extracted layout (Magic, capacitance only) in every bench, and the other blocks are transistor schematics with the logic as kit cells at transistor level. Model figures come from the real-number SystemVerilog model run by the model bench, with its unit current, spread, output resistance and step taken from block simulations at the same corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| unit sigma(I)/I, 30 fixed-seed samples | at most 1.0 % | 0.471 % | | | | extracted array, mismatch bench |
+| 64-code MSB staircase, worst settled sample against the endpoint line (LSB) | at most 1 | 0.0085 | 0.016 | 0.015 | 0.0097 | extracted array, staircase bench |
+| 511 to 512 settling into 0.5 LSB (ns) | at most 8 | 0.70 | 1.02 | 0.98 | 0.65 | extracted array, settle bench |
+| power at 100 MS/s (mW) | at most 48 | 19.40 | | | | extracted array, whole bench |
+| 24 ten-bit codes through the logic, worst settled sample (LSB) | at most 1 | 0.0068 | | | | extracted array, whole bench |
+| INL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.372 | 0.334 | 0.336 | model |
+| DNL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.146 | 0.153 | 0.142 | 0.143 | model |
+| SFDR, 10 MHz at 100 MS/s, 1st percentile of 500 seeds (dBc) | at least 60 | 72.8 | 71.7 | 73.6 | 73.5 | model |
+| model against the transistors' 64-code DC staircase, rms (LSB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0004 | model and extracted array, model bench |
+| stretch: INL, 99th percentile (LSB) | at most 0.3 | 0.352 | 0.372 | 0.334 | 0.336 | model, missed |
+| stretch: SFDR, 1 MHz (dBc) | at least 70 | 72.8 | 71.7 | 73.6 | 73.5 | model |
+| logic bench failures | 0 | 0 | | | | Icarus, RTL and model |
+| MSB codes covered by the logic bench | at least 64 | 64 | | | | Icarus |
+| unknown outputs after reset | 0 | 0 | | | | Icarus, RTL and kit-cell netlist |
+| setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 1.269 | | | | OpenROAD flow, routed logic |
+| hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.207 | | | | OpenROAD flow, routed logic |
+| router violations | 0 | 0 | | | | OpenROAD flow |
+| full-scale current, every source on OUTP (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
+| full-scale current, every source on OUTN (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
+| unit source Vds - Vdsat (mV) | at least 50 | 199 | 113 | 148 | 206 | bias bench |
+| cascode Vds - Vdsat (mV) | at least 50 | 321 | 240 | 116 | 486 | bias bench |
+| weight-16 switch Vds - Vdsat (mV) | at least 0 | 322 | 339 | 189 | 304 | bias bench |
+| switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.806, 0.777 | 0.820, 0.787 | 0.848, 0.813 | 0.775, 0.748 | crossing bench |
+| elements off their assigned bus | 0 | 0 | | | | element checker, extracted array |
+
+The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.03 to 0.07 LSB. The gradient alone gives 0.246 LSB. The model run at tt with the measured element currents scaled to a spread of 0.3 % gives 0.299 LSB, so the stretch row would need about 2.3 times the unit area. The 10 MHz and 1 MHz figures are equal because the settled model has no memory and both tones visit the same 1024 codes in another order, and the model's single-pole settling adds no distortion.
+
+The model's parameters, as measured by the model bench:
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| unit current (uA) | 9.806 | 9.810 | 9.800 | 9.804 |
+| unit spread, 1024 elements of one fixed-seed draw (%) | 0.458 | 0.547 | 0.396 | 0.404 |
+| element output resistance through its switch (Gohm) | 2.65 | 1.63 | 0.99 | 2.08 |
+| load resistance (ohm) | 50.09 | 54.60 | 61.00 | 46.08 |
+| step delay from CK rising (ns) | 0.32 | 0.56 | 0.49 | 0.17 |
+| step time constant (ns) | 0.19 | 0.17 | 0.22 | 0.27 |
+
+## Curves
+
+INL and DNL of the seed at the INL 99th percentile, tt (model bench):
+
+![INL and DNL](model_inl_dnl.png)
+
+Output spectrum of a 10 MHz tone at 100 MS/s for the seed that sets the SFDR figure, tt (model bench):
+
+![10 MHz spectrum](model_spectrum_10m.png)
+
+The 511 to 512 step against its 0.5 LSB band, tt (settle bench, extracted array):
+
+![511 to 512 step](settle_tt.png)
+
+The 64-code MSB staircase and its error against the endpoint line, tt (staircase bench, extracted array):
+
+![staircase](staircase_tt.png)
+
+## Changes from the published design
+
+The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um process at 1.8 V. We keep its 64-source unary array, its array A and B and its encoder, and change three things.
+
+- Headroom. Each output swings 0.5 V below AVDD, and at 1.62 V and 85 C with the resistors at their high corner the output falls to about 1.01 V. A source, a cascode and a switch must all stay in saturation under it, so the 1 V overdrive of the reference design is out of reach. The unit source runs at gm/ID near 6 (overdrive near 0.33 V) and buys its matching with 26 um2 of area instead.
+- Segmentation. 10 bits need only four binary bits. They are cut from the 64th unary source (8, 4, 2 and 1 elements, and one dummy) instead of a separate binary array, so every LSB of current shares the array's gradient cancellation. The binary elements of source 64 are chosen so that each bit's centroid sits as close to the array centre as the positions allow.
+- Cascode bias. A plain cascode mirror would need one threshold more than the stack can give at 1.62 V. dac_bias is a wide-swing mirror whose VCAS diode adds the unit source's saturation voltage and a margin to a cascode's gate-source voltage. The diode is fed by a mirrored copy of IREF, so it has no loop and needs no start-up circuit, and it tracks the cascode's threshold over the corners.
+
+## What is not covered
+
+- Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
+- Only the array is drawn. The other blocks are simulated as schematics with estimated wire loads, and the logic as kit cells with its own routed parasitics only in the flow's timing.
+- Linearity over 500 seeds, SFDR and the step response come from the model. Its agreement with the transistors is checked on the 64-code staircase at each corner, not on dynamic figures.
