@@ -32,7 +32,7 @@ D[9:0] is registered on CKB by dac_logic, whose row-column encoder, T(8n+m) = a_
 | RST_N | input | CMOS, low active | sets the logic and the latch drivers to mid-scale (code 512) |
 | OUTP, OUTN | output | AVDD minus 0 to 0.5 V | code k sinks k x I_LSB through OUTP and 1023 - k through OUTN |
 
-V(OUTN) - V(OUTP) = (2k - 1023) x I_LSB x R_L, so one LSB of the differential output is about 0.98 mV at 27 C. A code reaches the switches on the second CK rising edge after the one that launched it, that is 2.5 clock periods after D is taken. RST_N must stay low while the operating point is set and for at least one CK rising edge with the clock running, because it forces the latch outputs but the latches take the mid-scale word from the logic only on a clock edge (note "Latch state at reset release"). The flow times its release 1 to 5 ns after CK falls.
+V(OUTN) - V(OUTP) = (2k - 1023) x I_LSB x R_L, so one LSB of the differential output is about 0.98 mV at 27 C. A code reaches the switches on the second CK rising edge after the one that launched it, 1.5 clock periods after R1 takes it. RST_N must stay low while the operating point is set and for at least one CK rising edge with the clock running, because it forces the latch outputs but the latches take the mid-scale word from the logic only on a clock edge (note "Latch state at reset release"). The flow times its release 1 to 5 ns after CK falls.
 
 ## Performance
 
