@@ -102,13 +102,13 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - KLU, reltol 1e-3, a 1 ns step ceiling and a two-period reset, compared at tt and ss_hot. ``-j`` from the free memory.
      - Comparison runs, CPU time and peak memory in the README.
-     - Met. All of ``.ci/run`` on a clean clone, with the model bench, the logic bench, the flow and all four faults, took 140 CPU minutes and 56 minutes on 8 cores; each whole-circuit run peaks at 6.5 GB.
+     - Met. All of ``.ci/run`` on a clean clone, with the model bench, the logic bench, the flow and all four faults, took 129 CPU minutes and 51 minutes on 8 cores; each whole-circuit run peaks at 6.5 GB.
    * - C3
      - The per-bench CPU budgets did not add up.
      - serious
      - The table counts every run.
      - Sum of the measured CPU times.
-     - Recorded in the README (140 CPU minutes measured against 200).
+     - Recorded in the README (129 CPU minutes measured against 200).
    * - C4
      - d_cosim bridges would drive the latches as ideal sources, and CKB would lose its load.
      - serious

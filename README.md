@@ -103,7 +103,7 @@ The same benches at the four crossings outside the locked corners (ss at -40 C a
 
 ### CPU time and memory
 
-Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took 140 CPU minutes and 56 minutes of wall time, within the budget of 200 CPU minutes and 60 minutes on 8 cores.
+Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took 129 CPU minutes and 51 minutes of wall time, within the budget of 200 CPU minutes and 60 minutes on 8 cores.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|
