@@ -123,7 +123,7 @@ The bias and fullscale times were measured before the array was drawn; their run
 
 ### Open items
 
-signoff/pending lists every row and part that is not met or not built yet, with its reason, and is empty. The stretch row inl_stretch is missed (0.334 to 0.372 LSB against 0.3) and gates nothing; the datasheet gives what meeting it would take.
+signoff/pending lists every row and part that is not met or not built yet, with its reason. It holds only the stretch row inl_stretch, missed at 0.334 to 0.372 LSB against 0.3, which gates nothing; the datasheet gives what meeting it would take.
 
 ## Tools
 
