@@ -338,6 +338,22 @@ def test_settle_exponential(tmp_path):
     assert result["gate_cross_spread_ps"] == pytest.approx(250, abs=2)
 
 
+@pytest.mark.parametrize("size", [30, -7])
+def test_glitch_peak_either_sign(tmp_path, size):
+    folder = settle_run(tmp_path, lambda t: size * LSB * np.exp(-t / 0.8e-9))
+    result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+    assert result["glitch_peak_lsb"] == pytest.approx(abs(size), rel=0.01)
+
+
+def test_glitch_peak_of_a_short_spike(tmp_path):
+    def response(t):
+        return 12 * LSB * np.exp(-((t - 1e-9) / 0.1e-9) ** 2)
+
+    folder = settle_run(tmp_path, response)
+    result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+    assert result["glitch_peak_lsb"] == pytest.approx(12, rel=0.01)
+
+
 def test_settle_undershoot_exponential(tmp_path):
     tau = 0.5e-9
     folder = settle_run(tmp_path, lambda t: -1 * LSB * np.exp(-t / tau))

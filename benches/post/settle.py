@@ -49,6 +49,13 @@ def settle_time(time, differential, step, final_word, lsb):
     return exit_time - step["edge"]
 
 
+def glitch_peak(time, differential, step, final_word, lsb):
+    """Largest distance of the output from its final level between the step's edge and the final sample."""
+    final = measure.value_at(time, differential, final_word["sample"])
+    _, v = measure.window(time, differential, step["edge"], final_word["sample"])
+    return float(np.abs(v - final).max() / lsb)
+
+
 def common_node_min(waves, names, step):
     time = waves["time"]
     lowest = []
@@ -104,6 +111,7 @@ def main(argv=None):
         result = {
             "lsb_mv": lsb * 1e3,
             "settle_ns": settle_time(time, differential, step, final, lsb) * 1e9,
+            "glitch_peak_lsb": glitch_peak(time, differential, step, final, lsb),
             "common_node_min_v": common_node_min(waves, args.common, step),
             "gate_cross_spread_ps": gate_cross_spread(waves, args.gates, step),
         }
