@@ -42,10 +42,26 @@ module dac_model #(
     real unary_prefix [UNARY_COUNT + 1];  // current of S1..Sk together
     real output_current;                  // every element that reaches OUTP or OUTN
 
+    // COMMON NODES
+    // A source's common node sits one switch VGS below the output it feeds and
+    // follows that output by 1/(1+A), A from the switch's DIBL. At each step it
+    // is recharged by Q = C_com (V_side_new - V_side_old) / (1 + A), and the
+    // charge comes out of the output it now feeds.
+    // The parameter file may be read before this module's initial block runs, so
+    // these keep their static defaults (no charge) instead of being cleared there.
+    real common_capacitance [BUS_COUNT];  // F, zero leaves the source without the term
+    real switch_gain [BUS_COUNT];         // 1 + A
+    real common_prefix [UNARY_COUNT + 1]; // sum of C_com / (1 + A) over S1..Sk
+    bit common_given [BUS_COUNT];
+
     // SWITCH STATE AND OUTPUT STEP
     logic [62:0] switch_therm;
     logic [3:0] switch_lsb;
+    logic [62:0] steered_therm;           // switch state of the last step
+    logic [3:0] steered_lsb;
     real start_p, start_n, target_p, target_n;
+    real area_p, area_n;                  // V ns, each output's integral up to step_start
+    real charge_p, charge_n;              // C, common-node charge of the last step
     realtime step_start;
     realtime settle_span;
     int step_number = 0;
@@ -96,8 +112,13 @@ module dac_model #(
                 output_current += bus_current[bus];
         end
         unary_prefix[0] = 0.0;
-        for (int source = 1; source <= UNARY_COUNT; source++)
+        common_prefix[0] = 0.0;
+        for (int source = 1; source <= UNARY_COUNT; source++) begin
             unary_prefix[source] = unary_prefix[source - 1] + bus_current[source - 1];
+            common_prefix[source] = common_prefix[source - 1];
+            if (common_capacitance[source - 1] != 0.0)
+                common_prefix[source] += common_capacitance[source - 1] / switch_gain[source - 1];
+        end
     endfunction
 
     // SETTLED OUTPUT
@@ -160,6 +181,69 @@ module dac_model #(
         OUTN = voltage_n_at($realtime);
     endtask
 
+    // OUTPUT AREA
+    // Integral of each output since the first step, in V ns, in closed form.
+    // Its difference over one clock period is what a spectrum analyser sees.
+    function automatic real segment_area(input real start, input real target, input real span);
+        if (start != start)
+            return target * span;
+        return target * span + (start - target) * step_tau * (1.0 - $exp(-span / step_tau));
+    endfunction
+
+    function automatic real area_p_at(input realtime now);
+        return area_p + segment_area(start_p, target_p, now - step_start);
+    endfunction
+
+    function automatic real area_n_at(input realtime now);
+        return area_n + segment_area(start_n, target_n, now - step_start);
+    endfunction
+
+    // COMMON-NODE CHARGE
+    // Charges of one step on each output, from the sides before and after it
+    task automatic common_charges(input logic [62:0] therm_before, input logic [3:0] lsb_before,
+                                  input logic [62:0] therm_after, input logic [3:0] lsb_after,
+                                  input real before_p, input real before_n,
+                                  input real after_p, input real after_n,
+                                  output real on_p, output real on_n);
+        bit was_p, is_p;
+        real side_old, side_new, charge;
+        int first_bus, before_count, after_count, low, high;
+        on_p = 0.0;
+        on_n = 0.0;
+        first_bus = 0;
+
+        // Thermometer codes on both sides of the step: S1..Sk stay on OUTP,
+        // the sources above both counts stay on OUTN, and those between move.
+        // This is the sum below over ranges of buses, taken from common_prefix.
+        if ((therm_before & (therm_before + 63'd1)) == 63'd0 && (therm_after & (therm_after + 63'd1)) == 63'd0) begin
+            before_count = $countones(therm_before);
+            after_count = $countones(therm_after);
+            low = (before_count < after_count) ? before_count : after_count;
+            high = (before_count < after_count) ? after_count : before_count;
+            on_p += common_prefix[low] * (after_p - before_p);
+            on_n += (common_prefix[UNARY_COUNT] - common_prefix[high]) * (after_n - before_n);
+            if (after_count > before_count)
+                on_p += (common_prefix[high] - common_prefix[low]) * (after_p - before_n);
+            else
+                on_n += (common_prefix[high] - common_prefix[low]) * (after_n - before_p);
+            first_bus = FIRST_BINARY_BUS;
+        end
+
+        for (int bus = first_bus; bus < DUMMY_BUS; bus++) begin
+            if (common_capacitance[bus] == 0.0)
+                continue;
+            was_p = (bus < UNARY_COUNT) ? therm_before[bus] : lsb_before[bus - FIRST_BINARY_BUS];
+            is_p = (bus < UNARY_COUNT) ? therm_after[bus] : lsb_after[bus - FIRST_BINARY_BUS];
+            side_old = was_p ? before_p : before_n;
+            side_new = is_p ? after_p : after_n;
+            charge = common_capacitance[bus] * (side_new - side_old) / switch_gain[bus];
+            if (is_p)
+                on_p += charge;
+            else
+                on_n += charge;
+        end
+    endtask
+
     task automatic follow(input int number);
         forever begin
             if (number != step_number)
@@ -184,13 +268,33 @@ module dac_model #(
         end
     endtask
 
-    task automatic begin_step(input real voltage_p, input real voltage_n);
-        real largest;
+    task automatic begin_step(input logic [62:0] therm, input logic [3:0] lsb,
+                              input real voltage_p, input real voltage_n);
+        real largest, before_p, before_n;
+
+        // Areas count from the first step with defined outputs
+        before_p = area_p_at($realtime);
+        before_n = area_n_at($realtime);
+        area_p = (before_p == before_p) ? before_p : 0.0;
+        area_n = (before_n == before_n) ? before_n : 0.0;
+
         start_p = voltage_p_at($realtime);
         start_n = voltage_n_at($realtime);
         target_p = voltage_p;
         target_n = voltage_n;
         step_start = $realtime;
+
+        // The charge is taken from the output pole's capacitance tau / R_L at
+        // once, so each output's area over the step is short by Q R_L
+        charge_p = 0.0;
+        charge_n = 0.0;
+        if (start_p == start_p && start_n == start_n && ^steered_therm !== 1'bx && ^steered_lsb !== 1'bx)
+            common_charges(steered_therm, steered_lsb, therm, lsb, start_p, start_n, target_p, target_n,
+                           charge_p, charge_n);
+        start_p -= charge_p * load_ohm / (step_tau * 1e-9);
+        start_n -= charge_n * load_ohm / (step_tau * 1e-9);
+        steered_therm = therm;
+        steered_lsb = lsb;
 
         // Follow the exponential until it is within 1 nV of the target
         largest = 0.0;
@@ -211,7 +315,7 @@ module dac_model #(
         real voltage_p, voltage_n;
         #(step_delay);
         settled_outputs(therm, lsb, voltage_p, voltage_n);
-        begin_step(voltage_p, voltage_n);
+        begin_step(therm, lsb, voltage_p, voltage_n);
     endtask
 
     // LATCH
@@ -243,13 +347,15 @@ module dac_model #(
 
     // PARAMETER FILES
     // One "name value" pair a line, with the names and units of the corner's
-    // parameter record (unit_current_ua in uA, element_rout_ohm in ohm).
+    // parameter record (unit_current_ua in uA, element_rout_ohm in ohm), and
+    // one line "common_node BUS ccom_pf switch_gain" for each bus but BD.
     task automatic load_parameters(input string path);
         int file;
         int line_number;
         int seen;
-        string line, name;
-        real value;
+        int bus;
+        string line, name, port;
+        real value, gain;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "dac_model: cannot open parameter file %s", path);
@@ -259,6 +365,23 @@ module dac_model #(
             line_number++;
             if (line == "\n" || line == "")
                 continue;
+            if ($sscanf(line, "%s", name) == 1 && name == "common_node") begin
+                if ($sscanf(line, "%s %s %f %f", name, port, value, gain) != 4)
+                    $fatal(1, "dac_model: %s:%0d: not 'common_node BUS ccom_pf switch_gain': %s",
+                           path, line_number, line);
+                bus = bus_index(port);
+                if (bus < 0 || bus == DUMMY_BUS)
+                    $fatal(1, "dac_model: %s:%0d: no common node %s", path, line_number, port);
+                if (common_given[bus])
+                    $fatal(1, "dac_model: %s:%0d: common node %s given twice", path, line_number, port);
+                if (!(value >= 0.0) || !(gain >= 1.0))
+                    $fatal(1, "dac_model: %s:%0d: common node %s needs C_com >= 0 and 1 + A >= 1",
+                           path, line_number, port);
+                common_capacitance[bus] = value * 1e-12;
+                switch_gain[bus] = gain;
+                common_given[bus] = 1'b1;
+                continue;
+            end
             if ($sscanf(line, "%s %f", name, value) != 2)
                 $fatal(1, "dac_model: %s:%0d: not a name and a number: %s", path, line_number, line);
             // Icarus 13 cannot take a string as a case expression
@@ -291,6 +414,9 @@ module dac_model #(
         $fclose(file);
         if (seen != 127)
             $fatal(1, "dac_model: %s lacks parameters (mask %b of 1111111)", path, seen);
+        for (bus = 0; bus < DUMMY_BUS; bus++)
+            if (!common_given[bus])
+                $fatal(1, "dac_model: %s lacks the common node of bus %0d", path, bus);
         update_buses();
     endtask
 
@@ -358,6 +484,10 @@ module dac_model #(
         target_n = not_a_number();
         step_start = 0.0;
         settle_span = 0.0;
+        area_p = 0.0;
+        area_n = 0.0;
+        steered_therm = 'x;
+        steered_lsb = 'x;
         clear_elements();
         if ($value$plusargs("model_params=%s", path))
             load_parameters(path);

@@ -127,6 +127,28 @@ def sfdr_dbc(samples, cycles):
     return 20.0 * math.log10(amplitude[cycles] / largest)
 
 
+def harmonic_bin(cycles, order, count):
+    """Bin of a harmonic after folding about the sample rate and Nyquist."""
+    folded = (cycles * order) % count
+    return min(folded, count - folded)
+
+
+def harmonic_dbc(samples, cycles, order):
+    """Level of one harmonic of a coherent tone, in dBc (negative below the carrier)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise LinearityError("a tone record must be a finite 1-D array")
+    if not 0 < cycles < samples.size // 2:
+        raise LinearityError(f"{cycles} cycles do not fit below Nyquist in {samples.size} samples")
+    index = harmonic_bin(cycles, order, samples.size)
+    if index in (0, cycles):
+        raise LinearityError(f"harmonic {order} of {cycles} cycles folds onto bin {index}")
+    _, amplitude = one_sided_amplitude(samples)
+    if amplitude[index] <= 0.0:
+        raise LinearityError(f"harmonic {order} has no amplitude at all")
+    return 20.0 * math.log10(amplitude[index] / amplitude[cycles])
+
+
 # ELEMENT GEOMETRY
 
 def element_centres(rows, columns):

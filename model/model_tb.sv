@@ -9,7 +9,7 @@ module model_tb;
     localparam int TONE_CYCLES_HIGH = 103;      // 10.06 MHz
     localparam int TONE_CYCLES_LOW = 11;        // 1.07 MHz
     localparam int TONE_PREROLL = 4;
-    localparam int PHASES = 8;                  // transient samples per clock
+    localparam int RECORD_LIMIT = 4096;
     localparam int ALTERNATE_PERIODS = 4;       // square-wave periods per record
     localparam int ALTERNATE_POINTS = 16;       // samples per clock
     localparam int ALTERNATE_PREROLL = 2;
@@ -27,6 +27,9 @@ module model_tb;
 
     int results;
     int tone_code [2][TONE_SAMPLES];
+    int record_code [RECORD_LIMIT];
+    int record_length = 0;
+    int period_code [RECORD_LIMIT];       // the record that run_periods plays
 
     function automatic int tone_cycles(input int tone);
         return (tone == 0) ? TONE_CYCLES_HIGH : TONE_CYCLES_LOW;
@@ -73,52 +76,70 @@ module model_tb;
     endtask
 
     // SETTLED RUNS
-    // The settled model has no memory, so each tone sample is its code's
-    // settled output.
-    real settled [CODES];
-
     task automatic run_settled(input int label);
         real voltage_p, voltage_n;
         $fwrite(results, "dc %0d", label);
         for (int code = 0; code < CODES; code++) begin
             dut.settled_outputs(therm_of(code), code[3:0], voltage_p, voltage_n);
-            settled[code] = voltage_n - voltage_p;
-            $fwrite(results, " %.15e", settled[code]);
+            $fwrite(results, " %.15e", voltage_n - voltage_p);
         end
         $fwrite(results, "\n");
+    endtask
+
+    // PERIOD INTEGRALS
+    // Each sample is the mean of V(OUTN) - V(OUTP) over one clock period, from
+    // a rising edge to the next. The record's last codes run first, so it
+    // starts in its periodic state.
+    real period_means [RECORD_LIMIT];
+
+    task automatic differential_area(output real area);
+        area = dut.area_n_at($realtime) - dut.area_p_at($realtime);
+    endtask
+
+    // One clock, with the next code set at the falling edge
+    task automatic period_cycle(input int next_code);
+        ck = 1'b1;
+        #(PERIOD_NS / 2.0);
+        ck = 1'b0;
+        set_code(next_code);
+        #(PERIOD_NS / 2.0);
+    endtask
+
+    task automatic run_periods(input int length);
+        real area_before, area_after;
+        start_run(period_code[length - TONE_PREROLL]);
+        differential_area(area_after);
+        for (int index = -TONE_PREROLL; index < length; index++) begin
+            area_before = area_after;
+            period_cycle(period_code[(index + 1 + length) % length]);
+            differential_area(area_after);
+            if (index >= 0)
+                period_means[index] = (area_after - area_before) / PERIOD_NS;
+        end
+    endtask
+
+    task automatic run_tones(input int label);
         for (int tone = 0; tone < 2; tone++) begin
-            $fwrite(results, "tone %0d %0d", label, tone_cycles(tone));
             for (int sample = 0; sample < TONE_SAMPLES; sample++)
-                $fwrite(results, " %.15e", settled[tone_code[tone][sample]]);
+                period_code[sample] = tone_code[tone][sample];
+            run_periods(TONE_SAMPLES);
+            $fwrite(results, "period %0d %0d", label, tone_cycles(tone));
+            for (int sample = 0; sample < TONE_SAMPLES; sample++)
+                $fwrite(results, " %.15e", period_means[sample]);
             $fwrite(results, "\n");
         end
     endtask
 
-    // TRANSIENT RUNS
-    // The tone's last samples run first, so the record starts in its periodic
-    // state. The rows are written phase by phase.
-    real tone_samples [PHASES][TONE_SAMPLES];
-
-    task automatic run_transient(input int label);
-        int codes [TONE_PREROLL + TONE_SAMPLES];
-        for (int tone = 0; tone < 2; tone++) begin
-            for (int index = 0; index < TONE_PREROLL + TONE_SAMPLES; index++)
-                codes[index] = tone_code[tone][(index + TONE_SAMPLES - TONE_PREROLL) % TONE_SAMPLES];
-            start_run(codes[0]);
-            for (int index = 0; index < TONE_PREROLL + TONE_SAMPLES; index++) begin
-                clock_cycle(codes[(index + 1) % (TONE_PREROLL + TONE_SAMPLES)], PHASES);
-                if (index >= TONE_PREROLL)
-                    for (int phase = 0; phase < PHASES; phase++)
-                        tone_samples[phase][index - TONE_PREROLL] = cycle_samples[phase];
-            end
-            for (int phase = 0; phase < PHASES; phase++) begin
-                $fwrite(results, "transient %0d %0d %.4f", label, tone_cycles(tone),
-                        phase * PERIOD_NS / PHASES + SAMPLE_OFFSET_NS);
-                for (int sample = 0; sample < TONE_SAMPLES; sample++)
-                    $fwrite(results, " %.15e", tone_samples[phase][sample]);
-                $fwrite(results, "\n");
-            end
-        end
+    task automatic run_record(input int label);
+        if (record_length == 0)
+            $fatal(1, "model_tb: seed %0d asks for the record, but no +record=FILE was given", label);
+        for (int sample = 0; sample < record_length; sample++)
+            period_code[sample] = record_code[sample];
+        run_periods(record_length);
+        $fwrite(results, "record %0d %0d", label, record_length);
+        for (int sample = 0; sample < record_length; sample++)
+            $fwrite(results, " %.15e", period_means[sample]);
+        $fwrite(results, "\n");
     endtask
 
     // ALTERNATING CODES
@@ -141,6 +162,25 @@ module model_tb;
         end
     endtask
 
+    // A record file holds its length, then that many codes
+    task automatic read_record(input string path);
+        int file, code;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model_tb: cannot open %s", path);
+        if ($fscanf(file, " %d", record_length) != 1 || record_length <= TONE_PREROLL
+            || record_length > RECORD_LIMIT)
+            $fatal(1, "model_tb: %s does not begin with a record length", path);
+        for (int sample = 0; sample < record_length; sample++) begin
+            if ($fscanf(file, " %d", code) != 1 || code < 0 || code >= CODES)
+                $fatal(1, "model_tb: %s: code %0d is missing or outside 0..%0d", path, sample, CODES - 1);
+            record_code[sample] = code;
+        end
+        if ($fscanf(file, " %d", code) == 1)
+            $fatal(1, "model_tb: %s holds more than %0d codes", path, record_length);
+        $fclose(file);
+    endtask
+
     initial begin
         string path, mode;
         int elements, label, blocks;
@@ -158,6 +198,8 @@ module model_tb;
             $fatal(1, "model_tb: cannot write %s", path);
         if ($value$plusargs("params=%s", path))
             dut.load_parameters(path);
+        if ($value$plusargs("record=%s", path))
+            read_record(path);
 
         // Full-scale sine codes, rounded half up
         middle = (CODES - 1) / 2.0;
@@ -176,8 +218,10 @@ module model_tb;
             dut.read_elements(elements, $sformatf("seed %0d", label));
             if (mode == "settled")
                 run_settled(label);
-            else if (mode == "transient")
-                run_transient(label);
+            else if (mode == "periods")
+                run_tones(label);
+            else if (mode == "record")
+                run_record(label);
             else if (mode == "alternate")
                 run_alternate(label);
             else

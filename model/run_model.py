@@ -15,6 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linearity  # noqa: E402
 from linearity import BUS_NAMES, BUS_WEIGHTS, CODE_COUNT, LinearityError  # noqa: E402
 
+measure = linearity.measure
+
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_MAP = ROOT / "build" / "array" / "dac_array.map"
 MODEL_SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "dac_model.sv"]
@@ -22,15 +24,24 @@ MODEL_SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "dac_model.sv"
 SEED_COUNT = 500
 SEED_BASE = 20100   # numpy seeds are (SEED_BASE, seed) for seed 1..500
 MEASURED_LABEL = 0  # element block of the measured currents, no gradient
+NOMINAL_LABEL = 9000        # element block with no error at all, as the transistor tone bench
+ROW_MAJOR_BASE = 1000       # seed k with its gradient scaled by row-major switching
+QUADRATIC_BASE = 2000       # seed k with a quadratic gradient alone
 SEQUENTIAL_INL_LSB = 4.0
 FRACTION = 0.99
 TONES = {"10m": 103, "1m": 11}
-TRANSIENT_NEIGHBOURS = 11   # lowest settled SFDR seeds of each tone rerun in transient
 STAIRCASE_CODES = np.arange(64) * 16
+# Codes 16k - 1 switch every binary bit, so with 16k they compare each major carry
+HELDOUT_CODES = np.array([0] + [code for k in range(1, 64) for code in (16 * k - 1, 16 * k)] + [1023])
+COMMON_BUSES = BUS_NAMES[:-1]   # BD steers to AVDD, so its common node moves no output
+RECORD_LENGTH = 64
+RECORD_CYCLES = 7
+RECORD_PHASE = 0.03         # rad
+HARMONICS = (2, 3, 5)
 END_MARKER = "end of model run"
 ICARUS_SECONDS = 600
 
-SCALAR_KEYS = ("avdd_v", "load_ohm", "unit_current_ua", "unit_sigma_ratio",
+SCALAR_KEYS = ("avdd_v", "load_ohm", "load_zero_ohm", "unit_current_ua", "unit_sigma_ratio",
                "element_rout_ohm", "rout_reference_v", "step_delay_ns", "step_tau_ns")
 MODEL_PARAMETER_KEYS = ("avdd_v", "load_ohm", "unit_current_ua", "element_rout_ohm",
                         "rout_reference_v", "step_delay_ns", "step_tau_ns")
@@ -61,7 +72,8 @@ def read_params(path):
     if not isinstance(params, dict):
         raise ModelError(f"params file {path} does not hold an object")
 
-    required = ("corner",) + SCALAR_KEYS + ("element_currents_ua", "transistor_staircase_v")
+    required = ("corner",) + SCALAR_KEYS + ("element_currents_ua", "common_node", "transistor_staircase_v",
+                                            "transistor_heldout_v")
     missing = [key for key in required if key not in params]
     if missing:
         raise ModelError(f"params file {path} lacks {', '.join(missing)}")
@@ -101,13 +113,58 @@ def read_params(path):
         raise ModelError(f"unit_sigma_ratio {checked['unit_sigma_ratio']} is not the "
                          f"spread {spread:.4g} of the element currents")
 
-    staircase = params["transistor_staircase_v"]
-    if not isinstance(staircase, list) or len(staircase) != len(STAIRCASE_CODES):
-        count = len(staircase) if isinstance(staircase, list) else "no list of"
-        raise ModelError(f"transistor_staircase_v has {count} values, expected {len(STAIRCASE_CODES)}")
-    checked["transistor_staircase_v"] = [
-        number(value, f"transistor_staircase_v[{index}]") for index, value in enumerate(staircase)]
+    for key, codes in (("transistor_staircase_v", STAIRCASE_CODES), ("transistor_heldout_v", HELDOUT_CODES)):
+        values = params[key]
+        if not isinstance(values, list) or len(values) != len(codes):
+            count = len(values) if isinstance(values, list) else "no list of"
+            raise ModelError(f"{key} has {count} values, expected {len(codes)}")
+        checked[key] = [number(value, f"{key}[{index}]") for index, value in enumerate(values)]
+
+    checked["common_node"] = read_common_nodes(params["common_node"])
     return checked
+
+
+def read_common_nodes(nodes):
+    if not isinstance(nodes, dict) or sorted(nodes) != sorted(COMMON_BUSES):
+        raise ModelError("common_node must hold exactly the buses S1..S63, B3, B2, B1 and B0")
+    checked = {}
+    for bus in COMMON_BUSES:
+        node = nodes[bus]
+        if not isinstance(node, dict) or "ccom_pf" not in node or "switch_gain" not in node:
+            raise ModelError(f"common_node {bus} lacks ccom_pf or switch_gain")
+        capacitance = number(node["ccom_pf"], f"common_node {bus} ccom_pf")
+        gain = number(node["switch_gain"], f"common_node {bus} switch_gain")
+        if not 0.0 <= capacitance < 100.0:
+            raise ModelError(f"common_node {bus} has C_com {capacitance} pF, outside 0 to 100 pF")
+        if not 1.0 <= gain < 1e4:
+            raise ModelError(f"common_node {bus} has 1 + A of {gain}, outside 1 to 1e4")
+        checked[bus] = {"ccom_pf": capacitance, "switch_gain": gain}
+    return checked
+
+
+def formula_record():
+    """The tone record of the transistor tone bench, from its defining formula."""
+    middle = (CODE_COUNT - 1) / 2.0
+    samples = np.arange(RECORD_LENGTH)
+    wave = middle + middle * np.sin(2.0 * math.pi * RECORD_CYCLES * samples / RECORD_LENGTH + RECORD_PHASE)
+    return [int(code) for code in np.clip(np.round(wave), 0, CODE_COUNT - 1)]
+
+
+def read_record(path):
+    """The tone record from a code file of the benches, which lists its words without the pre-roll."""
+    try:
+        words, _ = measure.read_codes(path)
+    except measure.MeasureError as error:
+        raise ModelError(f"tone codes: {error}") from None
+    numbers = [word["word"] for word in words]
+    if numbers != list(range(numbers[0], numbers[0] + len(numbers))):
+        raise ModelError(f"tone codes: {path} does not list consecutive words")
+    if len(words) != RECORD_LENGTH:
+        raise ModelError(f"tone codes: {path} holds {len(words)} words, expected {RECORD_LENGTH}")
+    codes = [word["code"] for word in words]
+    if min(codes) < 0 or max(codes) >= CODE_COUNT:
+        raise ModelError(f"tone codes: {path} holds a code outside 0..{CODE_COUNT - 1}")
+    return codes
 
 
 def read_map(path):
@@ -198,8 +255,14 @@ def element_block(array, label, mode, mismatch, gradient):
 
 # ICARUS
 
-def write_model_parameters(path, params):
-    path.write_text("".join(f"{key} {params[key]!r}\n" for key in MODEL_PARAMETER_KEYS))
+def write_model_parameters(path, params, common=True):
+    """The model's parameter file. Without common, every C_com is zero."""
+    lines = [f"{key} {params[key]!r}\n" for key in MODEL_PARAMETER_KEYS]
+    for bus in COMMON_BUSES:
+        node = params["common_node"][bus]
+        capacitance = node["ccom_pf"] if common else 0.0
+        lines.append(f"common_node {bus} {capacitance!r} {node['switch_gain']!r}\n")
+    path.write_text("".join(lines))
 
 
 def compile_model(work):
@@ -217,13 +280,17 @@ def compile_model(work):
     return binary
 
 
-def run_model(binary, work, name, parameters, blocks):
+def run_model(binary, work, name, parameters, blocks, record=None):
     elements = work / f"{name}_elements.txt"
     results = work / f"{name}_results.txt"
     elements.write_text("".join(blocks))
     results.unlink(missing_ok=True)
     command = ["vvp", "-n", str(binary), f"+params={parameters}", f"+elements={elements}",
                f"+out={results}"]
+    if record is not None:
+        record_path = work / f"{name}_record.txt"
+        record_path.write_text(f"{len(record)}\n" + "\n".join(str(code) for code in record) + "\n")
+        command.append(f"+record={record_path}")
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=ICARUS_SECONDS)
     except FileNotFoundError:
@@ -245,8 +312,8 @@ def run_model(binary, work, name, parameters, blocks):
 
 
 def parse_results(path, blocks):
-    """Records by kind: dc by label, tone by (label, cycles), transient by
-    (label, cycles, phase_ns), alternate by (label, lower, upper) with its period count."""
+    """Records by kind: dc by label, period by (label, cycles), record by
+    label, alternate by (label, lower, upper) with its period count."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError:
@@ -256,7 +323,7 @@ def parse_results(path, blocks):
     if lines[-1] != f"{END_MARKER}, {blocks} blocks":
         raise ModelError(f"{path} ends with '{lines[-1]}', expected {blocks} blocks")
 
-    key_counts = {"dc": 1, "tone": 2, "transient": 3, "alternate": 4}
+    key_counts = {"dc": 1, "period": 2, "record": 2, "alternate": 4}
     records = {kind: {} for kind in key_counts}
     for line_number, line in enumerate(lines[:-1], start=1):
         fields = line.split()
@@ -265,8 +332,7 @@ def parse_results(path, blocks):
             raise ModelError(f"{path}:{line_number}: unknown record")
         keys = fields[1:1 + key_counts[kind]]
         try:
-            key = tuple(float(field) if kind == "transient" and index == 2 else int(field)
-                        for index, field in enumerate(keys))
+            key = tuple(int(field) for field in keys)
             values = np.array([float(field) for field in fields[1 + key_counts[kind]:]])
         except ValueError:
             raise ModelError(f"{path}:{line_number}: unparsed {kind} record") from None
@@ -281,6 +347,11 @@ def parse_results(path, blocks):
                 raise ModelError(f"{path}:{line_number}: alternate record does not hold whole periods")
             records[kind][key[:3]] = (values, periods)
             continue
+        if kind == "record":
+            if values.size != key[1]:
+                raise ModelError(f"{path}:{line_number}: {values.size} values in a record of {key[1]}")
+            records[kind][key[0]] = values
+            continue
         if values.size != CODE_COUNT:
             raise ModelError(f"{path}:{line_number}: {values.size} values in a {kind} record, "
                              f"expected {CODE_COUNT}")
@@ -290,15 +361,34 @@ def parse_results(path, blocks):
 
 # FIGURES
 
-def agreement_rms(model_staircase, transistor_staircase):
+def endpoint_rms(codes, model_values, transistor_values, judged=None):
+    """Rms difference in LSB of two staircases at the same codes, each taken
+    against its own endpoint line through its lowest and highest code. judged
+    picks the codes that count, all of them by default."""
     errors = []
-    for values in (model_staircase, transistor_staircase):
+    for values in (model_values, transistor_values):
         try:
-            _, error = linearity.measure.endpoint_errors(STAIRCASE_CODES, np.asarray(values))
-        except linearity.measure.MeasureError as failure:
+            _, error = measure.endpoint_errors(codes, np.asarray(values, dtype=float))
+        except measure.MeasureError as failure:
             raise ModelError(f"staircase: {failure}") from None
         errors.append(error)
-    return float(np.sqrt(np.mean((errors[0] - errors[1]) ** 2)))
+    difference = errors[0] - errors[1]
+    if judged is not None:
+        difference = difference[judged]
+    return float(np.sqrt(np.mean(difference ** 2)))
+
+
+def agreement_rms(model_staircase, transistor_staircase):
+    return endpoint_rms(STAIRCASE_CODES, model_staircase, transistor_staircase)
+
+
+def heldout_rms(model_dc, transistor_heldout):
+    """Held-out codes against the endpoint line through codes 0 and 1023, which are not judged."""
+    model_dc = np.asarray(model_dc, dtype=float)
+    if model_dc.size != CODE_COUNT:
+        raise ModelError(f"the held-out prediction has {model_dc.size} codes, expected {CODE_COUNT}")
+    inner = np.arange(1, HELDOUT_CODES.size - 1)
+    return endpoint_rms(HELDOUT_CODES, model_dc[HELDOUT_CODES], transistor_heldout, inner)
 
 
 def seed_at_level(labels, values, level):
@@ -308,14 +398,11 @@ def seed_at_level(labels, values, level):
     return matches[0]
 
 
-def transient_sfdr(records, label, cycles):
-    """Lowest SFDR over the sampling phases of one seed's transient tone, with its record."""
-    figures = [(linearity.sfdr_dbc(values, cycles), values)
-               for (seed, tone, _), values in records["transient"].items()
-               if seed == label and tone == cycles]
-    if not figures:
-        raise ModelError(f"seed {label} has no transient record of the {cycles}-cycle tone")
-    return min(figures, key=lambda figure: figure[0])
+def tone_figures(samples, cycles):
+    figures = {"sfdr_dbc": linearity.sfdr_dbc(samples, cycles)}
+    for order in HARMONICS:
+        figures[f"hd{order}_dbc"] = linearity.harmonic_dbc(samples, cycles, order)
+    return figures
 
 
 def spectral_dnl(records, label):
@@ -346,101 +433,106 @@ def write_plot_data(work, inl_label, inl, dnl, sfdr_label, spectrum_samples):
             writer.writerow([sfdr_label, index, f"{index * 100.0 / CODE_COUNT:.5f}", f"{level:.3f}"])
 
 
-def run(params_path, work, map_path):
+def record(records, kind, key):
+    try:
+        return records[kind][key]
+    except KeyError:
+        raise ModelError(f"the model run has no {kind} record {key}") from None
+
+
+def run(params_path, work, map_path, record_codes=None):
     params = read_params(params_path)
     array = Array(*read_map(map_path))
+    tone_record = formula_record() if record_codes is None else read_record(record_codes)
     work.mkdir(parents=True, exist_ok=True)
     parameters = work / "model_params.txt"
     write_model_parameters(parameters, params)
     binary = compile_model(work)
     sigma = params["unit_sigma_ratio"]
     labels = list(range(1, SEED_COUNT + 1))
+    zeros = np.zeros(array.rows.size)
 
     # SETTLED RUN
-    blocks = [element_block(array, MEASURED_LABEL, "settled", measured_errors(array, params),
-                            np.zeros(array.rows.size))]
+    # Every seed with the gradient as the specification scales it, then with
+    # the row-major scale and with a quadratic gradient alone
+    blocks = [element_block(array, MEASURED_LABEL, "settled", measured_errors(array, params), zeros),
+              element_block(array, NOMINAL_LABEL, "settled", zeros, zeros)]
     gradient_only, row_major_only = [], []
     for label in labels:
         mismatch, gradient, row_major = seed_errors(array, label, sigma)
+        angle = seed_draws(label, sigma, array.rows.size)[0]
+        quadratic = scaled_gradients(array, angle, linear=0.0, quadratic=1.0)[0]
         blocks.append(element_block(array, label, "settled", mismatch, gradient))
+        blocks.append(element_block(array, ROW_MAJOR_BASE + label, "settled", mismatch, row_major))
+        blocks.append(element_block(array, QUADRATIC_BASE + label, "settled", mismatch, quadratic))
         gradient_only.append(gradient)
         row_major_only.append(row_major)
     settled = run_model(binary, work, "settled", parameters, blocks)
 
-    try:
-        staircases = np.array([settled["dc"][label] for label in labels])
-    except KeyError as missing:
-        raise ModelError(f"the settled run has no dc record of seed {missing}") from None
-    inl_worst, dnl_worst = linearity.worst_linearity(staircases)
+    def staircases(base):
+        return np.array([record(settled, "dc", base + label) for label in labels])
+
+    inl_worst, dnl_worst = linearity.worst_linearity(staircases(0))
     inl_level = linearity.level_met_by(inl_worst, FRACTION, "higher")
     dnl_level = linearity.level_met_by(dnl_worst, FRACTION, "higher")
+    row_major_level = linearity.level_met_by(linearity.worst_linearity(staircases(ROW_MAJOR_BASE))[0],
+                                             FRACTION, "higher")
+    quadratic_level = linearity.level_met_by(linearity.worst_linearity(staircases(QUADRATIC_BASE))[0],
+                                             FRACTION, "higher")
     gradient_inl, _ = linearity.worst_linearity(
         linearity.outp_current_staircase(np.array(gradient_only), array.buses))
     row_major_inl, _ = linearity.worst_linearity(
         linearity.outp_current_staircase(np.array(row_major_only), array.buses))
-
-    if MEASURED_LABEL not in settled["dc"]:
-        raise ModelError("the settled run has no record of the measured currents")
-    agreement = agreement_rms(settled["dc"][MEASURED_LABEL][STAIRCASE_CODES],
+    agreement = agreement_rms(record(settled, "dc", MEASURED_LABEL)[STAIRCASE_CODES],
                               params["transistor_staircase_v"])
 
-    settled_sfdr = {}
-    for name, cycles in TONES.items():
-        try:
-            settled_sfdr[name] = np.array([linearity.sfdr_dbc(settled["tone"][(label, cycles)], cycles)
-                                           for label in labels])
-        except KeyError as missing:
-            raise ModelError(f"the settled run has no tone record {missing}") from None
+    # HELD-OUT CODES
+    # The measured currents with the load of OUTN at code 0, so that nothing
+    # of the prediction comes from another code's solution
+    heldout_parameters = work / "model_params_heldout.txt"
+    write_model_parameters(heldout_parameters, dict(params, load_ohm=params["load_zero_ohm"]))
+    heldout = run_model(binary, work, "heldout", heldout_parameters, blocks[:1])
+    heldout_figure = heldout_rms(record(heldout, "dc", MEASURED_LABEL), params["transistor_heldout_v"])
 
-    # TRANSIENT RUN
-    # Every seed runs through the settled model. The seeds with the lowest
-    # settled SFDR of either tone, which hold the 1st percentile and its
-    # neighbours, run again through the transient model at eight phases per
-    # clock, and each takes its lowest figure. The seed at the DNL 99th
-    # percentile runs every alternating-code step.
-    transient_labels = set()
-    for name in TONES:
-        order = np.argsort(settled_sfdr[name], kind="stable")
-        transient_labels.update(labels[index] for index in order[:TRANSIENT_NEIGHBOURS])
+    # PERIOD INTEGRALS
+    # Both tones of every seed, the tone bench's record with no element error,
+    # and every alternating-code step of the seed at the DNL 99th percentile
     dnl_label = seed_at_level(labels, dnl_worst, dnl_level)
-    blocks = []
-    for label in sorted(transient_labels | {dnl_label}):
+    blocks = [element_block(array, NOMINAL_LABEL, "periods", zeros, zeros),
+              element_block(array, NOMINAL_LABEL, "record", zeros, zeros)]
+    for label in labels:
         mismatch, gradient, _ = seed_errors(array, label, sigma)
-        if label in transient_labels:
-            blocks.append(element_block(array, label, "transient", mismatch, gradient))
+        blocks.append(element_block(array, label, "periods", mismatch, gradient))
         if label == dnl_label:
             blocks.append(element_block(array, label, "alternate", mismatch, gradient))
-    transient = run_model(binary, work, "transient", parameters, blocks)
+    dynamic = run_model(binary, work, "periods", parameters, blocks, tone_record)
 
     sfdr_levels, sfdr_records, notes = {}, {}, []
     for name, cycles in TONES.items():
-        combined = settled_sfdr[name].copy()
-        records = {label: settled["tone"][(label, cycles)] for label in labels}
-        for index, label in enumerate(labels):
-            if label in transient_labels:
-                figure, values = transient_sfdr(transient, label, cycles)
-                if figure < combined[index]:
-                    combined[index] = figure
-                    records[label] = values
-        settled_level = linearity.level_met_by(settled_sfdr[name], FRACTION, "lower")
-        combined_level = linearity.level_met_by(combined, FRACTION, "lower")
-        sfdr_levels[name] = min(settled_level, combined_level)
-        level_label = seed_at_level(labels, combined, combined_level)
-        sfdr_records[name] = (level_label, records[level_label])
-        notes.append(f"sfdr_{name}: settled 1st percentile {settled_level:.3f} dBc, with the transient "
-                     f"seeds {combined_level:.3f} dBc, set by seed {level_label}")
+        figures = np.array([linearity.sfdr_dbc(record(dynamic, "period", (label, cycles)), cycles)
+                            for label in labels])
+        sfdr_levels[name] = linearity.level_met_by(figures, FRACTION, "lower")
+        level_label = seed_at_level(labels, figures, sfdr_levels[name])
+        sfdr_records[name] = (level_label, record(dynamic, "period", (level_label, cycles)))
+        notes.append(f"sfdr_{name}: 1st percentile {sfdr_levels[name]:.3f} dBc from period integrals, "
+                     f"set by seed {level_label}")
+    nominal = {name: tone_figures(record(dynamic, "period", (NOMINAL_LABEL, cycles)), cycles)
+               for name, cycles in TONES.items()}
+    tone = tone_figures(record(dynamic, "record", NOMINAL_LABEL), RECORD_CYCLES)
+    settled_tone = linearity.sfdr_dbc(record(settled, "dc", NOMINAL_LABEL)[tone_record], RECORD_CYCLES)
 
-    _, _, dc_dnl = linearity.endpoint_inl_dnl(settled["dc"][dnl_label])
-    spectral_error = float(np.max(np.abs(spectral_dnl(transient, dnl_label) - dc_dnl)))
+    _, _, dc_dnl = linearity.endpoint_inl_dnl(record(settled, "dc", dnl_label))
+    spectral_error = float(np.max(np.abs(spectral_dnl(dynamic, dnl_label) - dc_dnl)))
 
     # PLOT DATA
     inl_label = seed_at_level(labels, inl_worst, inl_level)
-    _, inl, dnl = linearity.endpoint_inl_dnl(settled["dc"][inl_label])
+    _, inl, dnl = linearity.endpoint_inl_dnl(record(settled, "dc", inl_label))
     write_plot_data(work, inl_label, inl, dnl, *sfdr_records["10m"])
 
     notes += [f"corner: {params['corner']}",
               f"seeds: {SEED_COUNT}, numpy seeds ({SEED_BASE}, 1..{SEED_COUNT})",
-              f"transient seeds: {' '.join(map(str, sorted(transient_labels)))}",
+              f"tone record: {'formula' if record_codes is None else record_codes}, "
+              f"codes {' '.join(map(str, tone_record))}",
               f"alternating-code seed (DNL 99th percentile): {dnl_label}",
               f"INL 99th percentile seed: {inl_label}"]
     (work / "summary.txt").write_text("\n".join(notes) + "\n")
@@ -450,9 +542,19 @@ def run(params_path, work, map_path):
         "dnl_p99_lsb": dnl_level,
         "sfdr_10m_dbc": sfdr_levels["10m"],
         "sfdr_1m_dbc": sfdr_levels["1m"],
+        "hd3_10m_dbc": nominal["10m"]["hd3_dbc"],
+        "hd3_1m_dbc": nominal["1m"]["hd3_dbc"],
+        "tone_sfdr_dbc": tone["sfdr_dbc"],
+        "tone_hd2_dbc": tone["hd2_dbc"],
+        "tone_hd3_dbc": tone["hd3_dbc"],
+        "tone_hd5_dbc": tone["hd5_dbc"],
+        "tone_settled_sfdr_dbc": settled_tone,
         "agreement_rms_lsb": agreement,
+        "heldout_rms_lsb": heldout_figure,
         "inl_gradient_p99_lsb": linearity.level_met_by(gradient_inl, FRACTION, "higher"),
         "inl_rowmajor_p99_lsb": linearity.level_met_by(row_major_inl, FRACTION, "higher"),
+        "inl_p99_rowmajor_lsb": row_major_level,
+        "inl_p99_quadratic_lsb": quadratic_level,
         "spectral_step_error_lsb": spectral_error,
         "unit_sigma_ratio": sigma,
     }
@@ -463,9 +565,11 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="parameters of the corner (JSON)")
     parser.add_argument("--work", required=True, help="run folder")
     parser.add_argument("--map", default=str(DEFAULT_MAP), help=f"array map (default {DEFAULT_MAP})")
+    parser.add_argument("--tone-codes", help="code file of the tone record (default: its formula)")
     args = parser.parse_args(argv)
     try:
-        figures = run(Path(args.params), Path(args.work).resolve(), Path(args.map))
+        figures = run(Path(args.params), Path(args.work).resolve(), Path(args.map),
+                      None if args.tone_codes is None else Path(args.tone_codes))
     except (ModelError, LinearityError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         return 1

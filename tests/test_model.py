@@ -27,9 +27,10 @@ AVDD = 1.8
 DELAY_NS = 0.5
 TAU_NS = 0.15
 
-FIGURES = ["inl_p99_lsb", "dnl_p99_lsb", "sfdr_10m_dbc", "sfdr_1m_dbc", "agreement_rms_lsb",
-           "inl_gradient_p99_lsb", "inl_rowmajor_p99_lsb", "spectral_step_error_lsb",
-           "unit_sigma_ratio"]
+FIGURES = ["inl_p99_lsb", "dnl_p99_lsb", "sfdr_10m_dbc", "sfdr_1m_dbc", "hd3_10m_dbc", "hd3_1m_dbc",
+           "tone_sfdr_dbc", "tone_hd2_dbc", "tone_hd3_dbc", "tone_hd5_dbc", "tone_settled_sfdr_dbc",
+           "agreement_rms_lsb", "heldout_rms_lsb", "inl_gradient_p99_lsb", "inl_rowmajor_p99_lsb",
+           "inl_p99_rowmajor_lsb", "inl_p99_quadratic_lsb", "spectral_step_error_lsb", "unit_sigma_ratio"]
 
 
 @pytest.fixture(scope="module")
@@ -135,7 +136,7 @@ def test_spectral_dnl_agrees_with_dc_steps(tmp_path, array_map, model_binary):
     params = run_model.read_params(EXAMPLE)
     array = run_model.Array(*run_model.read_map(array_map))
     parameters = tmp_path / "model_params.txt"
-    run_model.write_model_parameters(parameters, params)
+    run_model.write_model_parameters(parameters, params, common=False)
     mismatch, gradient, _ = run_model.seed_errors(array, 1, params["unit_sigma_ratio"])
     blocks = [run_model.element_block(array, 1, mode, mismatch, gradient)
               for mode in ("settled", "alternate")]
@@ -248,12 +249,19 @@ def test_runner_on_the_example_params(tmp_path, array_map):
     # the example's transistor staircase carries a parabolic bow of 0.04 LSB
     # at its centre, whose rms over the 64 codes is 0.04 sqrt(8/15)
     assert printed["agreement_rms_lsb"] == pytest.approx(0.04 * math.sqrt(8 / 15), rel=0.05)
-    assert printed["spectral_step_error_lsb"] < 1e-6
+    # the common-node charge of each step reaches the alternating-code samples too
+    assert printed["spectral_step_error_lsb"] < 0.01
     assert 0.1 < printed["inl_gradient_p99_lsb"] < printed["inl_p99_lsb"] < 1.0
     assert printed["inl_gradient_p99_lsb"] < printed["inl_rowmajor_p99_lsb"]
+    assert printed["inl_p99_lsb"] < printed["inl_p99_quadratic_lsb"]
     assert 0.05 < printed["dnl_p99_lsb"] < 0.5
-    assert 60.0 < printed["sfdr_10m_dbc"] < 90.0
-    assert 60.0 < printed["sfdr_1m_dbc"] < 90.0
+    # C_com of 1.25 pF and 1 + A of 14.4 set HD3 near -53 dBc at 10 MHz and 20 dB lower at 1 MHz
+    assert printed["hd3_10m_dbc"] == pytest.approx(-53.2, abs=1.0)
+    assert printed["hd3_10m_dbc"] - printed["hd3_1m_dbc"] == pytest.approx(19.0, abs=2.0)
+    assert 50.0 < printed["sfdr_10m_dbc"] < printed["sfdr_1m_dbc"] < 75.0
+    assert printed["tone_hd3_dbc"] == pytest.approx(-printed["tone_sfdr_dbc"], abs=1e-9)
+    assert printed["tone_settled_sfdr_dbc"] == pytest.approx(72.76, abs=0.01)
+    assert printed["heldout_rms_lsb"] < 0.5
 
     inl = np.genfromtxt(work / "inl_dnl.csv", delimiter=",", names=True)
     assert inl.size == 1024

@@ -82,6 +82,14 @@ def test_netlist_without_the_array_fails():
 
 # STAIRCASE LOG
 
+def stair(code):
+    return -0.5 + 0.000981 * code
+
+
+FOLLOW_ZERO = 1 / 13.0
+FOLLOW_MID = 1 / 14.0
+
+
 def staircase_log(elements, drop=None, extra=""):
     lines = ["outn_zero = 1.29"]
     for bus, names in elements.items():
@@ -89,11 +97,17 @@ def staircase_log(elements, drop=None, extra=""):
             lines.append(f"element {bus} {name}")
             lines.append(f"{model_bench.current_vector(name)} = 9.8e-06")
     lines += ["load_n = 50.2", "admittance_n = 4.0e-07"]
-    for k in range(64):
-        lines += [f"code {16 * k}", f"stair = {-0.5 + 0.0157 * k:.6f}"]
+    # 8 fF a element and 0.2 pF of wiring a bus, followed by 1 / 13 at code 0
+    lines.append(f"steered_cap = {(1023 * 8e-15 + 67 * 0.2e-12) / 13.0:.8e}")
+    lines += [f"follow_0_{bus.lower()} = {FOLLOW_ZERO:.8e}" for bus in model_bench.COMMON_BUSES]
+    lines += ["code 0", f"stair = {stair(0):.6f}"]
+    for code in model_bench.staircase_codes():
+        lines += [f"code {code}", f"stair = {stair(code):.6f}"]
+        if code == model_bench.COMMON_CODE:
+            lines += [f"follow_512_{bus.lower()} = {FOLLOW_MID:.8e}" for bus in model_bench.COMMON_BUSES]
     lines += ["load_p = 49.8", "end of staircase"]
     if drop:
-        lines = [line for line in lines if line != drop]
+        lines = [line for line in lines if not line.startswith(drop)]
     return "\n".join(lines) + extra + "\n"
 
 
@@ -106,9 +120,29 @@ def test_staircase_log_known_values(elements):
     result = model_bench.parse_staircase_log(staircase_log(elements), elements)
     assert result["element_currents_ua"]["B2"] == pytest.approx([9.8] * 4)
     assert result["transistor_staircase_v"][0] == pytest.approx(-0.5)
-    assert result["transistor_staircase_v"][63] == pytest.approx(-0.5 + 0.0157 * 63)
+    assert result["transistor_staircase_v"][63] == pytest.approx(stair(1008))
+    assert result["transistor_heldout_v"][:3] == pytest.approx([stair(0), stair(15), stair(16)])
+    assert result["transistor_heldout_v"][-1] == pytest.approx(stair(1023))
+    assert len(result["transistor_heldout_v"]) == 128
     assert result["load_ohm"] == pytest.approx(50.0)
+    assert result["load_zero_ohm"] == pytest.approx(50.2)
     assert result["admittance_n_s"] == pytest.approx(4.0e-7)
+    assert result["steered_cap_f"] == pytest.approx((1023 * 8e-15 + 67 * 0.2e-12) / 13.0)
+    assert result["follow_mid"]["B2"] == pytest.approx(FOLLOW_MID)
+
+
+def test_staircase_deck_switches_the_binary_bits_at_each_carry():
+    lines = model_bench.code_lines(1.8, 31, 1, 0)
+    assert "alter vgpb0 dc = 1.8" in lines and "alter vgpb3 dc = 1.8" in lines
+    assert not any(line.startswith("alter vgp2 ") for line in lines)
+    lines = model_bench.code_lines(1.8, 32, 1, 15)
+    assert "alter vgp2 dc = 1.8" in lines and "alter vgnb0 dc = 1.8" in lines
+    assert lines[-3:] == ["echo code 32", "let stair = v(outn) - v(outp)", "print stair"]
+
+
+def test_staircase_log_missing_common_node_fails(elements):
+    with pytest.raises(BenchError, match="follow_512_b1"):
+        model_bench.parse_staircase_log(staircase_log(elements, drop="follow_512_b1 "), elements)
 
 
 def test_staircase_log_missing_code_fails(elements):
@@ -122,7 +156,7 @@ def test_staircase_log_without_end_fails(elements):
 
 
 def test_staircase_log_garbled_value_fails(elements):
-    text = staircase_log(elements).replace("stair = -0.5", "stair = -0.5.0", 1)
+    text = staircase_log(elements).replace("stair = -0.500000", "stair = -0.5.0", 1)
     with pytest.raises(BenchError, match="stair"):
         model_bench.parse_staircase_log(text, elements)
 
@@ -136,6 +170,67 @@ def test_staircase_log_load_off_range_fails(elements):
     text = staircase_log(elements).replace("load_n = 50.2", "load_n = 5.02")
     with pytest.raises(BenchError, match="OUTN"):
         model_bench.parse_staircase_log(text, elements)
+
+
+# COMMON NODES
+
+def wiring(value_f, bus_value_f=0.0):
+    return ({bus: value_f for bus in model_bench.COMMON_BUSES},
+            {bus: bus_value_f for bus in model_bench.COMMON_BUSES})
+
+
+def test_common_nodes_known_values(elements):
+    dc = model_bench.parse_staircase_log(staircase_log(elements), elements)
+    to_others, to_buses = wiring(0.2e-12)
+    to_buses["S40"] = 0.9e-12
+    nodes, element = model_bench.common_nodes(dc, to_others, to_buses)
+    assert element == pytest.approx(8e-15, rel=1e-6)
+    assert nodes["S1"]["ccom_pf"] == pytest.approx(0.2 + 16 * 0.008, rel=1e-6)
+    assert nodes["B1"]["ccom_pf"] == pytest.approx(0.2 + 2 * 0.008, rel=1e-6)
+    assert nodes["S40"]["ccom_pf"] == pytest.approx(0.2 + 16 * 0.008 + 0.9, rel=1e-6)
+    assert nodes["S40"]["ccom_own_pf"] == pytest.approx(0.2 + 16 * 0.008, rel=1e-6)
+    # 1 + A comes from mid-scale, not from code 0
+    assert nodes["S63"]["switch_gain"] == pytest.approx(14.0, rel=1e-6)
+
+
+def test_wiring_beyond_the_measured_charge_fails(elements):
+    dc = model_bench.parse_staircase_log(staircase_log(elements), elements)
+    with pytest.raises(BenchError, match="no more than the bus wiring"):
+        model_bench.common_nodes(dc, *wiring(0.4e-12))
+
+
+def test_common_node_that_does_not_follow_fails(elements):
+    dc = model_bench.parse_staircase_log(staircase_log(elements), elements)
+    dc["follow_mid"]["S50"] = 1.3
+    with pytest.raises(BenchError, match="S50 follows"):
+        model_bench.common_nodes(dc, *wiring(0.2e-12))
+
+
+def test_bus_capacitance_of_the_extracted_capacitors():
+    lines = element_lines() + ["C1 S1 S2 0.25e-15", "C2 S2 B3 1e-15", "C3 S1 AVSS 5e-15", "Cx S2 n7 2e-15",
+                               "C4 B0 BD 3e-15"]
+    to_others, to_buses = model_bench.bus_capacitance(netlist(lines))
+    assert to_buses["S1"] == pytest.approx(0.25e-15)
+    assert to_buses["S2"] == pytest.approx(1.25e-15)
+    assert to_buses["B3"] == pytest.approx(1e-15)
+    assert to_others["S1"] == pytest.approx(6e-15)    # C1 of the netlist's header too
+    assert to_others["S2"] == pytest.approx(2e-15)
+    assert to_others["B0"] == pytest.approx(3e-15)    # BD is held at AVDD
+    assert to_buses["S3"] == 0.0 and to_others["S3"] == 0.0
+
+
+def test_garbled_bus_capacitor_fails():
+    with pytest.raises(BenchError, match="unparsed capacitor value"):
+        model_bench.bus_capacitance(netlist(element_lines() + ["C1 S1 S2 0.25/f"]))
+
+
+def test_spice_values_with_scale_factors():
+    assert model_bench.spice_value("1.5f") == pytest.approx(1.5e-15)
+    assert model_bench.spice_value("0.3pF") == pytest.approx(0.3e-12)
+    assert model_bench.spice_value("2e-15") == pytest.approx(2e-15)
+    assert model_bench.spice_value("1Meg") == pytest.approx(1e6)
+    assert model_bench.spice_value("1m") == pytest.approx(1e-3)
+    assert model_bench.spice_value("f1") is None
 
 
 def test_output_resistance_from_admittance():

@@ -28,6 +28,10 @@ STEP_EDGES_NS = (15.0, 25.0)    # sampling edges of the step deck's falling and 
 SETTLED_BEFORE_NS = 0.5     # settled level taken this long before each sampling edge
 STOP_NS = 35.0
 NGSPICE_MINUTES = 10
+TONE_HZ = 10.9375e6         # 7 cycles in 64 samples at 100 MS/s
+COMMON_CODE = 512           # mid-scale, where both outputs sit at the tone's mean level
+COMMON_BUSES = [bus for bus in BUS_ELEMENTS if bus != "BD"]
+BINARY_GATES = ["B0", "B1", "B2", "B3"]
 
 
 class BenchError(Exception):
@@ -103,11 +107,91 @@ def current_vector(device):
     return f"@m.xarray.{device.lower()}.m{DEVICE}[id]"
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text):
+    """A SPICE number with its scale factor (1.5f, 2e-15, 0.3pF), or None."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text, re.IGNORECASE)
+    if match is None:
+        return None
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def bus_capacitance(netlist_text):
+    """Extracted capacitance in F of each bus to the array's other nets and to the other buses.
+
+    An AC point moves every common node on one output together, so the
+    capacitance between two buses carries no current there. In a tone about
+    half of it lies between sources on opposite outputs, so it is counted as
+    the bus's own here."""
+    to_others = {bus: 0.0 for bus in COMMON_BUSES}
+    to_buses = {bus: 0.0 for bus in COMMON_BUSES}
+    inside = False
+    for line in logical_lines(netlist_text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and keyword.startswith("c"):
+            if len(fields) < 4:
+                raise BenchError(f"unparsed capacitor line: {line}")
+            ends = [node for node in fields[1:3] if node in to_others]
+            if not ends:
+                continue
+            value = spice_value(fields[3])
+            if value is None:
+                raise BenchError(f"unparsed capacitor value: {line}")
+            if not 0.0 <= value < 1e-9:
+                raise BenchError(f"capacitor of {value} F on a bus: {line}")
+            for node in ends:
+                (to_buses if len(ends) == 2 else to_others)[node] += value
+    return to_others, to_buses
+
+
 # DECKS
 
 def spiceinit():
     # Without ng_nomodcheck and the HSPICE compatibility the kit's models take minutes to expand
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa", ""])
+
+
+def code_lines(vdd, code, sources_before, lsb_before):
+    """Gate changes from the state before to code, then its operating point and its output."""
+    out = []
+    for source in range(sources_before + 1, (code >> 4) + 1):
+        out += [f"alter vgp{source} dc = {vdd:g}", f"alter vgn{source} dc = 0"]
+    for bit, name in enumerate(BINARY_GATES):
+        if (code >> bit) & 1 != (lsb_before >> bit) & 1:
+            high = (code >> bit) & 1
+            out += [f"alter vgp{name.lower()} dc = {vdd if high else 0:g}",
+                    f"alter vgn{name.lower()} dc = {0 if high else vdd:g}"]
+    out += ["op", f"echo code {code}", "let stair = v(outn) - v(outp)", "print stair"]
+    return out
+
+
+def common_node_lines(code):
+    """AC point at the tone frequency. The loads' supply moves both outputs
+    alike, so every common node follows the output it feeds and all of them
+    move together."""
+    omega = 2.0 * math.pi * TONE_HZ
+    out = [f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}"]
+    if code == 0:
+        out.append(f"let steered_cap = imag(i(vmn) / v(outn) - i(vmp) / v(outp)) / {omega:.10e}")
+        out.append("print steered_cap")
+    for bus in COMMON_BUSES:
+        side = "outp" if steered_to_outp(bus, code) else "outn"
+        out.append(f"let follow_{code}_{bus.lower()} = real(v({bus.lower()}) / v({side}))")
+        out.append(f"print follow_{code}_{bus.lower()}")
+    return out
+
+
+def staircase_codes():
+    """Codes in the deck's order: 16k - 1 and 16k for k = 1..63, then 1023."""
+    return [code for k in range(1, UNARY + 1) for code in (16 * k - 1, 16 * k)] + [1023]
 
 
 def staircase_deck(header, netlist, elements, vdd):
@@ -133,12 +217,21 @@ def staircase_deck(header, netlist, elements, vdd):
 
     out += ["", "* OUTPUT ADMITTANCE OF 1023 ELEMENTS ON OUTN"]
     out += ["ac lin 1 1 1", "let admittance_n = real(i(vmn)) / real(v(outn))", "print admittance_n"]
+    out += ["", "* COMMON NODES AT CODE 0"] + common_node_lines(0)
 
-    out += ["", "* STAIRCASE", "op", "echo code 0", "let stair = v(outn) - v(outp)", "print stair"]
-    for k in range(1, UNARY + 1):
-        out += [f"alter vgp{k} dc = {vdd:g}", f"alter vgn{k} dc = 0", "op"]
-        out += [f"echo code {16 * k}", "let stair = v(outn) - v(outp)", "print stair"]
-    out += ["let load_p = (v(loadvdd) - v(outp)) / i(vmp)", "print load_p"]
+    out += ["", "* STAIRCASE AND HELD-OUT CODES", "op", "echo code 0", "let stair = v(outn) - v(outp)", "print stair"]
+    # Each analysis keeps a plot of every node, and lookups slow down as they
+    # pile up, so each code's plots are dropped once its figures are printed
+    out.append("destroy all")
+    before = 0
+    for code in staircase_codes():
+        out += code_lines(vdd, code, before >> 4, before & 15)
+        if code == COMMON_CODE:
+            out += ["", "* COMMON NODES AT MID-SCALE"] + common_node_lines(COMMON_CODE) + [""]
+        if code == staircase_codes()[-1]:
+            out += ["let load_p = (v(loadvdd) - v(outp)) / i(vmp)", "print load_p"]
+        out.append("destroy all")
+        before = code
     out += ["echo end of staircase", "rusage all", ".endc", ".end", ""]
     return "\n".join(out)
 
@@ -208,13 +301,58 @@ def parse_staircase_log(text, elements):
     for side, value in loads.items():
         if not 30.0 < value < 80.0:
             raise BenchError(f"load resistance of {side} reads {value:.2f} ohm")
+    codes = [0] + staircase_codes()
+    solved = {code: after(f"code {code}", "stair") for code in codes}
     return {
         "element_currents_ua": currents,
-        "transistor_staircase_v": [after(f"code {16 * k}", "stair") for k in range(UNARY + 1)],
+        "transistor_staircase_v": [solved[16 * k] for k in range(UNARY + 1)],
+        "transistor_heldout_v": [solved[code] for code in codes],
         "outn_zero_v": named("outn_zero"),
         "admittance_n_s": named("admittance_n"),
         "load_ohm": 0.5 * (loads["OUTP"] + loads["OUTN"]),
+        "load_zero_ohm": loads["OUTN"],
+        "steered_cap_f": named("steered_cap"),
+        "follow_zero": {bus: named(f"follow_0_{bus.lower()}") for bus in COMMON_BUSES},
+        "follow_mid": {bus: named(f"follow_{COMMON_CODE}_{bus.lower()}") for bus in COMMON_BUSES},
     }
+
+
+def steered_to_outp(bus, code):
+    if bus.startswith("S"):
+        return int(bus[1:]) <= code >> 4
+    return (code >> int(bus[1:])) & 1 == 1
+
+
+def common_nodes(dc, to_others, to_buses):
+    """C_com and 1 + A of each source.
+
+    At code 0 every source feeds OUTN, whose drains then draw the sum of
+    C_com / (1 + A) more than the idle drains on OUTP. Of each C_com the bus
+    wiring comes from extraction, and the rest (cascode drains and the switch
+    pair) is shared out by weight, one equal part per element. 1 + A is taken
+    at mid-scale, where the outputs sit at the tone's mean level."""
+    weights = {bus: BUS_ELEMENTS[bus] for bus in COMMON_BUSES}
+    for name, follows in (("code 0", dc["follow_zero"]), (f"code {COMMON_CODE}", dc["follow_mid"])):
+        for bus, follow in follows.items():
+            if not 0.0 < follow < 1.0:
+                raise BenchError(f"common node of {bus} follows its output by {follow:.4g} at {name}, "
+                                 "not between 0 and 1")
+    wiring = sum(to_others[bus] * dc["follow_zero"][bus] for bus in COMMON_BUSES)
+    shares = sum(weights[bus] * dc["follow_zero"][bus] for bus in COMMON_BUSES)
+    element = (dc["steered_cap_f"] - wiring) / shares
+    if not element > 0.0:
+        raise BenchError(f"the steered drains draw {dc['steered_cap_f']:.4g} F, no more than the bus wiring "
+                         f"alone ({wiring:.4g} F)")
+    nodes = {}
+    for bus in COMMON_BUSES:
+        own = to_others[bus] + weights[bus] * element
+        nodes[bus] = {
+            "ccom_pf": (own + to_buses[bus]) * 1e12,
+            "ccom_own_pf": own * 1e12,
+            "coupling_pf": to_buses[bus] * 1e12,
+            "switch_gain": 1.0 / dc["follow_mid"][bus],
+        }
+    return nodes, element
 
 
 def element_output_resistance(admittance):
@@ -307,7 +445,9 @@ def supply_voltage():
 
 
 def transistor_parameters(work, header, netlist, vdd):
-    elements = array_elements(netlist.read_text())
+    netlist_text = netlist.read_text()
+    elements = array_elements(netlist_text)
+    to_others, to_buses = bus_capacitance(netlist_text)
 
     staircase_path = work / "model_staircase.sp"
     staircase_path.write_text(staircase_deck(header, netlist, elements, vdd))
@@ -320,11 +460,13 @@ def transistor_parameters(work, header, netlist, vdd):
     run_ngspice(step_path, work / "model_step.log")
     steps = step_parameters(measure.read_waveforms(work / "step.dat"))
 
+    nodes, element = common_nodes(dc, to_others, to_buses)
     draws = np.array([value for values in dc["element_currents_ua"].values() for value in values])
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         "avdd_v": vdd,
         "load_ohm": dc["load_ohm"],
+        "load_zero_ohm": dc["load_zero_ohm"],
         "unit_current_ua": float(draws.mean()),
         "unit_sigma_ratio": float(draws.std(ddof=1) / draws.mean()),
         "element_currents_ua": dc["element_currents_ua"],
@@ -333,6 +475,9 @@ def transistor_parameters(work, header, netlist, vdd):
         "step_delay_ns": steps["delay_ns"],
         "step_tau_ns": steps["tau_ns"],
         "transistor_staircase_v": dc["transistor_staircase_v"],
+        "transistor_heldout_v": dc["transistor_heldout_v"],
+        "common_node": nodes,
+        "element_cap_ff": element * 1e15,
     }
 
 
@@ -340,6 +485,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Block simulations of the model bench, then the model.")
     parser.add_argument("--work", required=True, help="run folder")
     parser.add_argument("--params-only", action="store_true", help="stop after writing params.json")
+    parser.add_argument("--tone-codes", help="code file of the tone bench's record (default: its formula)")
     args = parser.parse_args(argv)
 
     work = Path(args.work).resolve()
@@ -358,13 +504,20 @@ def main(argv=None):
     print(f"step_delay_ns = {params['step_delay_ns']:.4g}")
     print(f"step_tau_ns = {params['step_tau_ns']:.4g}")
     print(f"load_ohm = {params['load_ohm']:.5g}")
+    unary = [params["common_node"][f"S{k}"] for k in range(1, UNARY + 1)]
+    print(f"ccom_pf = {np.mean([node['ccom_pf'] for node in unary]):.4g}")
+    print(f"ccom_own_pf = {np.mean([node['ccom_own_pf'] for node in unary]):.4g}")
+    print(f"element_cap_ff = {params['element_cap_ff']:.4g}")
+    print(f"switch_gain = {np.mean([node['switch_gain'] for node in unary]):.4g}")
     if args.params_only:
         return 0
 
+    command = [sys.executable, str(ROOT / "model" / "run_model.py"),
+               "--params", str(params_path), "--work", str(work / "model")]
+    if args.tone_codes:
+        command += ["--tone-codes", str(Path(args.tone_codes).resolve())]
     with open(work / "model.log", "w") as log:
-        result = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"),
-                                 "--params", str(params_path), "--work", str(work / "model")],
-                                cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
+        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
         print(f"model bench: the model run failed (exit {result.returncode}); see {work / 'model.log'}", file=sys.stderr)
