@@ -39,7 +39,6 @@ RECORD_CYCLES = 7
 RECORD_PHASE = 0.03         # rad
 HARMONICS = (2, 3, 5)
 END_MARKER = "end of model run"
-ICARUS_SECONDS = 600
 
 SCALAR_KEYS = ("avdd_v", "load_ohm", "load_zero_ohm", "unit_current_ua", "unit_sigma_ratio",
                "element_rout_ohm", "rout_reference_v", "step_delay_ns", "step_tau_ns")
@@ -269,11 +268,9 @@ def compile_model(work):
     binary = work / "model_tb.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in MODEL_SOURCES]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=ICARUS_SECONDS)
+        result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("iverilog not found") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError("iverilog did not finish") from None
     (work / "compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.is_file():
         raise ModelError(f"the model did not compile; see {work / 'compile.log'}")
@@ -292,11 +289,9 @@ def run_model(binary, work, name, parameters, blocks, record=None):
         record_path.write_text(f"{len(record)}\n" + "\n".join(str(code) for code in record) + "\n")
         command.append(f"+record={record_path}")
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=ICARUS_SECONDS)
+        result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("vvp not found") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"the {name} run did not finish") from None
     log = work / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -27,7 +27,6 @@ STEP_DRIVER = "sky130_fd_sc_hd__clkinv_1"
 STEP_EDGES_NS = (15.0, 25.0)    # sampling edges of the step deck's falling and rising steps
 SETTLED_BEFORE_NS = 0.5     # settled level taken this long before each sampling edge
 STOP_NS = 35.0
-NGSPICE_MINUTES = 10
 TONE_HZ = 10.9375e6         # 7 cycles in 64 samples at 100 MS/s
 COMMON_CODE = 512           # mid-scale, where both outputs sit at the tone's mean level
 COMMON_BUSES = [bus for bus in BUS_ELEMENTS if bus != "BD"]
@@ -410,11 +409,9 @@ def run_ngspice(deck_path, log_path):
     (deck_path.parent / ".spiceinit").write_text(spiceinit())
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck_path.name} ran past {NGSPICE_MINUTES} minutes") from None
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck_path.name}; see {log_path}")

@@ -65,7 +65,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.806, 0.777 | 0.820, 0.787 | 0.848, 0.813 | 0.775, 0.748 | crossing bench |
 | elements off their assigned bus | 0 | 0 | | | | element checker, extracted array |
 
-The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.03 to 0.07 LSB. The gradient alone gives 0.246 LSB. The model run at tt with the measured element currents scaled to a spread of 0.3 % gives 0.299 LSB, so the stretch row would need about 2.3 times the unit area. The 10 MHz and 1 MHz figures are equal because the settled model has no memory and both tones visit the same 1024 codes in another order, and the model's single-pole settling adds no distortion.
+The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.03 to 0.07 LSB. The gradient alone gives 0.246 LSB. The model run at tt with the measured element currents scaled to a spread of 0.3 % gives 0.299 LSB, so the stretch row would need about 2.3 times the unit area. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge sets HD3 and grows with the tone frequency, so the 10 MHz row is missed and the 1 MHz figure lies about 16 dB higher.
 
 The model's parameters, as measured by the model bench:
 
@@ -77,6 +77,8 @@ The model's parameters, as measured by the model bench:
 | load resistance (ohm) | 50.09 | 54.60 | 61.00 | 46.08 |
 | step delay from CK rising (ns) | 0.32 | 0.56 | 0.49 | 0.17 |
 | step time constant (ns) | 0.19 | 0.17 | 0.22 | 0.27 |
+| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.197 | CC_SS_COLD | CC_SS_HOT | CC_FF_HOT |
+| switch gain 1 + A at mid-scale, weight 16 | 14.47 | GA_SS_COLD | GA_SS_HOT | GA_FF_HOT |
 
 ## Curves
 
@@ -108,4 +110,4 @@ The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
 - Only the array is drawn. The other blocks are simulated as schematics with estimated wire loads, and the logic as kit cells with its own routed parasitics only in the flow's timing.
-- Linearity over 500 seeds, SFDR and the step response come from the model. Its agreement with the transistors is checked on the 64-code staircase at each corner, not on dynamic figures.
+- Linearity over 500 seeds, SFDR and the step response come from the model. Its agreement with the transistors is checked on the 64-code staircase and on 126 held-out codes at each corner, and its HD3 against the transistor tone bench at tt.
