@@ -47,10 +47,10 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | 24 ten-bit codes through the logic, worst settled sample (LSB) | at most 1 | 0.0068 | | | | extracted array, whole bench |
 | INL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.372 | 0.334 | 0.336 | model |
 | DNL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.146 | 0.153 | 0.142 | 0.143 | model |
-| SFDR, 10 MHz at 100 MS/s, 1st percentile of 500 seeds (dBc) | at least 60 | 72.8 | 71.7 | 73.6 | 73.5 | model |
+| SFDR, 10 MHz at 100 MS/s, 1st percentile of 500 seeds, from period integrals (dBc) | at least 60 | 53.4 | 55.8 | 54.5 | 50.5 | model, missed |
 | model against the transistors' 64-code DC staircase, rms (LSB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0004 | model and extracted array, model bench |
 | stretch: INL, 99th percentile (LSB) | at most 0.3 | 0.352 | 0.372 | 0.334 | 0.336 | model, missed |
-| stretch: SFDR, 1 MHz (dBc) | at least 70 | 72.8 | 71.7 | 73.6 | 73.5 | model |
+| stretch: SFDR, 1 MHz, from period integrals (dBc) | at least 70 | 69.5 | 70.7 | 70.7 | 67.5 | model, missed at tt and ff_hot |
 | logic bench failures | 0 | 0 | | | | Icarus, RTL and model |
 | MSB codes covered by the logic bench | at least 64 | 64 | | | | Icarus |
 | unknown outputs after reset | 0 | 0 | | | | Icarus, RTL and kit-cell netlist |
@@ -65,7 +65,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.806, 0.777 | 0.820, 0.787 | 0.848, 0.813 | 0.775, 0.748 | crossing bench |
 | elements off their assigned bus | 0 | 0 | | | | element checker, extracted array |
 
-The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.03 to 0.07 LSB. The gradient alone gives 0.246 LSB. The model run at tt with the measured element currents scaled to a spread of 0.3 % gives 0.299 LSB, so the stretch row would need about 2.3 times the unit area. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge sets HD3 and grows with the tone frequency, so the 10 MHz row is missed and the 1 MHz figure lies about 16 dB higher.
+The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.03 to 0.07 LSB. The gradient alone gives 0.246 LSB. The model run at tt with the measured element currents scaled to a spread of 0.3 % gives 0.299 LSB, so the stretch row would need about 2.3 times the unit area. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge sets HD3 and grows with the tone frequency, so the 10 MHz row is missed at every corner and the 1 MHz figure lies 15 to 17 dB higher. ff_hot is the worst corner, where the switch gain 1 + A falls to 9.4.
 
 The model's parameters, as measured by the model bench:
 
@@ -77,8 +77,8 @@ The model's parameters, as measured by the model bench:
 | load resistance (ohm) | 50.09 | 54.60 | 61.00 | 46.08 |
 | step delay from CK rising (ns) | 0.32 | 0.56 | 0.49 | 0.17 |
 | step time constant (ns) | 0.19 | 0.17 | 0.22 | 0.27 |
-| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.197 | CC_SS_COLD | CC_SS_HOT | CC_FF_HOT |
-| switch gain 1 + A at mid-scale, weight 16 | 14.47 | GA_SS_COLD | GA_SS_HOT | GA_FF_HOT |
+| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.197 | 1.222 | 1.237 | 1.176 |
+| switch gain 1 + A at mid-scale, weight 16 | 14.47 | 21.57 | 20.72 | 9.35 |
 
 ## Curves
 

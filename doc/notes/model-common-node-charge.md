@@ -45,12 +45,25 @@ The specification's 60 dBc at 10 MHz is missed by 6.6 dB at tt and the 70 dBc st
 
 The model treats each bus's capacitance to the other buses as its own. A version of the same equation with the full bus-to-bus capacitance matrix of the extracted array, run outside the project on the tone record with 1 + A = 14, put HD3 about 1.7 dB higher than this per-source form (-51.3 against -53.0 dBc). The variation of 1 + A with the output level (12.9 to 14.5) is not modelled either.
 
+## Corners
+
+| corner (build/run_tt2 and build/run_CORNER, model) | C_com (pF) | 1 + A | HD3 at 10 MHz (dBc) | SFDR 10 MHz, 1 MHz (dBc) | tone record HD3 (dBc) |
+|---|---|---|---|---|---|
+| tt | 1.197 | 14.47 | -53.6 | 53.4, 69.5 | -52.8 |
+| ss_cold | 1.222 | 21.57 | -56.1 | 55.8, 70.7 | -55.2 |
+| ss_hot | 1.237 | 20.72 | -54.7 | 54.5, 70.7 | -53.8 |
+| ff_hot | 1.176 | 9.35 | -50.6 | 50.5, 67.5 | -49.9 |
+
+The charge follows 1 / (1 + A), so ff_hot, where the switch's DIBL is strongest, is the worst corner.
+
+The planted cascode-bias fault still fails the inl row: with it the model bench at tt gives an INL 99th percentile of 0.985 LSB and a unit spread of 1.95 % (build/run_fault).
+
 ## Held-out codes and gradient conventions
 
-The staircase deck now also solves codes 16k - 1 (every binary bit on) for k = 1..63 and code 1023. The model predicts all of them from code 0 alone (element currents, output resistance and the load of OUTN). Each staircase is taken against its own endpoint line through codes 0 and 1023, and the rms difference over the 126 codes 16k - 1 and 16k is `heldout_rms_lsb`: 0.00033 LSB at tt.
+The staircase deck now also solves codes 16k - 1 (every binary bit on) for k = 1..63 and code 1023. The model predicts all of them from code 0 alone (element currents, output resistance and the load of OUTN). Each staircase is taken against its own endpoint line through codes 0 and 1023, and the rms difference over the 126 codes 16k - 1 and 16k is `heldout_rms_lsb`: 0.00033 LSB at tt and at most 0.0006 LSB (ss_hot) over the corners.
 
-For information, the same 500 seeds give an INL 99th percentile of 0.445 LSB with the gradient scaled by row-major sequential switching (`inl_p99_rowmajor_lsb`) and 0.654 LSB with a quadratic gradient alone (`inl_p99_quadratic_lsb`). The locked row keeps sequential switching along each seed's own axis (0.352 LSB).
+For information, the same 500 seeds give an INL 99th percentile of 0.445 LSB at tt (0.438 to 0.473 over the corners) with the gradient scaled by row-major sequential switching (`inl_p99_rowmajor_lsb`) and 0.654 LSB at tt (0.645 to 0.668) with a quadratic gradient alone (`inl_p99_quadratic_lsb`). The locked row keeps sequential switching along each seed's own axis (0.352 LSB).
 
 ## CPU time
 
-The model bench at tt took 241 s user and 9 s system (4.2 CPU minutes) and peaked at 2.55 GB (build/run_tt2, /usr/bin/time -v), against 2.6 CPU minutes before this change in the same tree (build/run_base). The staircase deck took 78 s with its 128 operating points and three AC points. Each analysis keeps a plot of every node and later lookups slow down as they pile up, so the deck drops each code's plots once its figures are printed (296 s without). The model run itself takes 105 s, most of it the period integrals of 500 seeds through both tones, about a million clock periods in Icarus.
+The model bench at tt took 241 s user and 9 s system (4.2 CPU minutes) and peaked at 2.55 GB (build/run_tt2, /usr/bin/time -v), against 2.6 CPU minutes before this change in the same tree (build/run_base). The other corners took 4.1 to 4.4 CPU minutes at the same peak. The staircase deck took 78 s with its 128 operating points and three AC points. Each analysis keeps a plot of every node and later lookups slow down as they pile up, so the deck drops each code's plots once its figures are printed (296 s without). The model run itself takes 105 s, most of it the period integrals of 500 seeds through both tones, about a million clock periods in Icarus.
