@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -9,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import stimulus  # noqa: E402
 
-BENCHES = ["staircase", "settle", "whole"]
+BENCHES = ["staircase", "settle", "whole", "tone"]
 
 
 # PARSING HELPERS
@@ -51,8 +52,9 @@ def level_at(points, t):
 def read_codes(text):
     lines = text.splitlines()
     stop = float(re.fullmatch(r"# stop_ns = (\S+)", lines[1]).group(1))
-    assert lines[2] == "word,code,edge_ns,sample_ns"
-    rows = [[float(field) for field in line.split(",")] for line in lines[3:]]
+    header = lines.index("word,code,edge_ns,sample_ns")
+    assert all(line.startswith("#") for line in lines[:header])
+    rows = [[float(field) for field in line.split(",")] for line in lines[header + 1:]]
     return rows, stop
 
 
@@ -108,14 +110,43 @@ def test_whole_sequence():
     assert codes != sorted(codes)
 
 
+def ideal_spectrum(codes):
+    amplitude = np.abs(np.fft.rfft(np.asarray(codes, dtype=float)))
+    amplitude[0] = 0
+    return amplitude / amplitude.max()
+
+
+def test_tone_record():
+    codes = stimulus.tone_record_codes()
+    assert len(codes) == 64
+    assert min(codes) == 0 and max(codes) == 1023
+    assert codes[:4] == [527, 848, 1016, 955]
+    amplitude = ideal_spectrum(codes)
+    assert int(np.argmax(amplitude)) == 7
+    sfdr = -20 * np.log10(np.delete(amplitude[1:], 6).max())
+    assert sfdr >= 72
+    assert sfdr == pytest.approx(72.76, abs=0.01)
+
+
+def test_tone_preroll_is_the_record_tail():
+    record = stimulus.tone_record_codes()
+    codes = stimulus.tone_codes()
+    assert len(codes) == 72
+    assert codes[:8] == record[-8:] and codes[8:] == record
+    rows, _ = read_codes(stimulus.generate()["tone.codes"])
+    assert [int(row[0]) for row in rows] == list(range(8, 72))
+    assert [int(row[1]) for row in rows] == record
+
+
 # TIMING
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_codes_file_timing(bench):
     codes = stimulus.SEQUENCES[bench]()
+    first = stimulus.FIRST_LISTED_WORD.get(bench, 0)
     rows, stop = read_codes(stimulus.generate()[f"{bench}.codes"])
-    assert [int(row[1]) for row in rows] == codes
-    for j, (word, code, edge, sample) in enumerate(rows):
+    assert [int(row[1]) for row in rows] == codes[first:]
+    for j, (word, code, edge, sample) in enumerate(rows, start=first):
         assert word == j
         assert edge == pytest.approx(10 * (4 + j) + 5)
         assert sample == pytest.approx(edge + 9.5)
@@ -142,9 +173,11 @@ def test_include_drives_each_word(bench):
     assert not level_at(rst, 22.4) and level_at(rst, 22.6)
     assert [p for p in rst if 0 < p[0] < stop] == [(22.5, False), (pytest.approx(22.6), True)]
 
+    first = stimulus.FIRST_LISTED_WORD.get(bench, 0)
     for j, code in enumerate(codes):
         start = 10 * (2 + j) + 5 + 1
-        assert rows[j][2] == start + 19
+        if j >= first:
+            assert rows[j - first][2] == start + 19
         for bit in range(10):
             points = sources[f"D{bit}"]["points"]
             assert level_at(points, start + 0.1) == bool(code >> bit & 1)
