@@ -266,3 +266,22 @@ def run(measure):
     for name, value in figures.items():
         print(format_figure(name, value))
     return 0
+
+
+# CLOCK PERIODS
+
+def rising_crossings(time, positive, negative):
+    """Every upward zero crossing of positive - negative, interpolated between time points."""
+    difference = positive - negative
+    index = np.flatnonzero((difference[:-1] < 0) & (difference[1:] >= 0))
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def period_integrals(time, values, bounds):
+    """Trapezoidal integral over each interval between neighbouring bounds."""
+    areas = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        t, v = window(time, values, start, stop)
+        areas.append(np.trapezoid(v, t))
+    return np.array(areas)
