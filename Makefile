@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case flow plots clean
+.PHONY: all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
 
 all: build main
 
@@ -69,6 +69,24 @@ crossings: build
 	status=$$?; \
 	$(PYTHON) scripts/crossings_table.py --spec build/crossings/spec --corners $(CROSSINGS) > build/crossings/table.md; \
 	cat build/crossings/table.md; exit $$status
+
+# TONE OUTSIDE CI
+# The tone row runs at tt in CI. Each of these runs takes about 35 CPU minutes and 6.5 GB, so they go one at a time
+TONE_CORNERS := ss_cold,ff_hot
+
+tone-corners: build
+	signoff sim signoff/dac.toml tone --corner $(TONE_CORNERS) -j 1 --out build/tone_corners; \
+	status=$$?; \
+	cat build/tone_corners/spec/table.md; exit $$status
+
+# The tone at tt with 1 nH and 0.5 ohm in series with each supply pin
+tone-supplies: build
+	mkdir -p build/tone_supplies
+	sed 's#benches/dut.inc#benches/package.inc#' benches/tone.sp > build/tone_supplies/tone.sp
+	grep -q benches/package.inc build/tone_supplies/tone.sp
+	signoff sim benches/supplies.toml tone_supplies --corner tt --out build/tone_supplies/run; \
+	status=$$?; \
+	cat build/tone_supplies/run/spec/table.md; exit $$status
 
 # REFUSED CASE
 # The settle bench must refuse a run whose RST_N is high through the operating point
