@@ -22,4 +22,12 @@ The sfdr_tone row (at least 60 dBc, tt in CI) is missed by 8.8 dB. The output st
 
 ## Other corners
 
-`make tone-corners` runs ss_cold and ff_hot one at a time, outside CI.
+`make tone-corners` runs ss_cold and ff_hot one at a time, outside CI (`signoff sim signoff/dac.toml tone --corner ss_cold,ff_hot -j 1 --out build/tone_corners`, transistors, extracted array):
+
+| corner | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | settled SFDR (dBc) | fundamental (mV) | CPU (min) | peak (GB) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 53.94 | -83.5 | -53.94 | -75.3 | 72.72 | 528 | 22.0 | 6.35 |
+| tt | 51.23 | -90.8 | -51.23 | -72.6 | 72.74 | 488 | 21.5 | 6.49 |
+| ff_hot | 48.31 | -89.2 | -48.31 | -68.1 | 72.74 | 450 | 18.4 | 6.35 |
+
+HD3 sets SFDR at every corner and grows from ss_cold to ff_hot, so ff_hot is the worst corner of the three. The settled samples stay within 0.05 dB of the ideal codes everywhere. These figures agree with the review's own runs (51.4 dBc at tt and 48.4 dBc at ff_hot) within 0.2 dB.
