@@ -16,7 +16,7 @@ Run `signoff sim signoff/dac.toml tone --corner tt --out build/run_tone_tt` (tra
 | HD5 (dBc) | -72.58 | -74.20 | -74.20 |
 | largest spur | bin 21 (HD3) | bin 9 | bin 9 |
 
-The fundamental of the period means is 488 mV, and it lags the ideal codes by 3 degrees (about 0.8 ns, the latch delay and the output pole). The settled samples read the same spectrum as the ideal codes within 0.5 dB, so everything above the codes' own quantization spurs is an error of charge that only the integrals see. HD3 dominates and HD2 is 40 dB lower, as expected from the common-node charge, which goes as x |x'| (design review D3). The run took 21.5 CPU minutes (6,106 accepted and 1,092 rejected time points) and peaked at 6.49 GB.
+The fundamental of the period means is 488 mV, and it lags the ideal codes by 3 degrees (about 0.8 ns, the latch delay and the output pole). The settled samples read the same spectrum as the ideal codes within 0.5 dB, so everything above the codes' own quantization spurs is an error of charge that only the integrals see. HD3 dominates and HD2 is 40 dB lower, as expected from the common-node charge, which goes as x |x'| (design review D3). The run took 21.5 CPU minutes (6,106 accepted and 1,092 rejected time points) and peaked at 6.35 GB by ngspice's own count (6.49 GB resident set by `/usr/bin/time -v`).
 
 The sfdr_tone row (at least 60 dBc, tt in CI) is missed by 8.8 dB. The output stage must change to meet it; this bench only measures it.
 
@@ -24,10 +24,10 @@ The sfdr_tone row (at least 60 dBc, tt in CI) is missed by 8.8 dB. The output st
 
 `make tone-corners` runs ss_cold and ff_hot one at a time, outside CI (`signoff sim signoff/dac.toml tone --corner ss_cold,ff_hot -j 1 --out build/tone_corners`, transistors, extracted array):
 
-| corner | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | settled SFDR (dBc) | fundamental (mV) | CPU (min) | peak (GB) |
+| corner | SFDR (dBc) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | settled SFDR (dBc) | fundamental (mV) | CPU (min) | ngspice peak (GB) |
 |---|---|---|---|---|---|---|---|---|
 | ss_cold | 53.94 | -83.5 | -53.94 | -75.3 | 72.72 | 528 | 22.0 | 6.35 |
-| tt | 51.23 | -90.8 | -51.23 | -72.6 | 72.74 | 488 | 21.5 | 6.49 |
+| tt | 51.23 | -90.8 | -51.23 | -72.6 | 72.74 | 488 | 21.5 | 6.35 |
 | ff_hot | 48.31 | -89.2 | -48.31 | -68.1 | 72.74 | 450 | 18.4 | 6.35 |
 
 HD3 sets SFDR at every corner and grows from ss_cold to ff_hot, so ff_hot is the worst corner of the three. The settled samples stay within 0.05 dB of the ideal codes everywhere. These figures agree with the review's own runs (51.4 dBc at tt and 48.4 dBc at ff_hot) within 0.2 dB.
