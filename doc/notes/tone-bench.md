@@ -31,3 +31,7 @@ The sfdr_tone row (at least 60 dBc, tt in CI) is missed by 8.8 dB. The output st
 | ff_hot | 48.31 | -89.2 | -48.31 | -68.1 | 72.74 | 450 | 18.4 | 6.35 |
 
 HD3 sets SFDR at every corner and grows from ss_cold to ff_hot, so ff_hot is the worst corner of the three. The settled samples stay within 0.05 dB of the ideal codes everywhere. These figures agree with the review's own runs (51.4 dBc at tt and 48.4 dBc at ff_hot) within 0.2 dB.
+
+## Supplies through the package
+
+`make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each of AVDD, AVSS, DVDD and DVSS (benches/package.inc). It has no figures yet. Its first run was stopped after 40 CPU minutes without finishing, nearly twice the time of the run with ideal supplies.
