@@ -78,6 +78,28 @@ print source_margin_0_v
 print cascode_margin_0_v
 print switch_margin_0_v
 
+* BIAS BLOCK
+* The diodes are saturated by construction, and the copy's cascodes have their gates on AVDD and run in triode
+let bias_margin_v = 10
+foreach d mr1 mr2 mr3 mr4 mr5 mr6 mr7 mr8 cr1 cr2 cr3 cr4 cr5 cr6 cr7 cr8 mk1 mk2
+  let m = @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vdsat]
+  if m < bias_margin_v
+    let bias_margin_v = m
+  end
+end
+* The kit's pfet reports vds and vdsat as magnitudes
+foreach d pc pt
+  let m = @m.xbias.x{$d}.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.x{$d}.msky130_fd_pr__pfet_01v8[vdsat]
+  if m < bias_margin_v
+    let bias_margin_v = m
+  end
+end
+print bias_margin_v
+let vcas_diode_ratio = @m.xbias.xvc.msky130_fd_pr__nfet_01v8[id] / (2 * @iref[dc] / 8)
+print vcas_diode_ratio
+let iref_ua = @iref[dc] * 1e6
+print iref_ua
+
 * CODE 1023
 alterparam outp_on=1
 reset

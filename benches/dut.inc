@@ -5,7 +5,8 @@ VDVDD DVDD 0 {dvdd}
 
 * REFERENCE CURRENT
 * 1 Gohm keeps the source's own leakage under 1 nA, 0.1% of an LSB
-IREF AVDD IREF 78.2u
+.param iref=78.2u
+IREF AVDD IREF {iref}
 RREF AVDD IREF 1G
 CREF AVDD IREF 1p
 

@@ -21,6 +21,9 @@ let outn_ma = i(vmn) * 1e3
 print outn_ma
 let outp_at_zero_na = i(vmp) * 1e9
 print outp_at_zero_na
+* Ratios to 1023 x IREF / 8 follow full scale across the crossings that move IREF
+let outn_ratio = i(vmn) / (1023 * @iref[dc] / 8)
+print outn_ratio
 
 * CODE 1023
 alterparam outp_on=1
@@ -30,5 +33,7 @@ let outp_ma = i(vmp) * 1e3
 print outp_ma
 let outn_at_full_na = i(vmn) * 1e9
 print outn_at_full_na
+let outp_ratio = i(vmp) / (1023 * @iref[dc] / 8)
+print outp_ratio
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -65,9 +66,26 @@ def read_statuses(path):
     return statuses
 
 
+def read_figure(spec_dir, figure, corner):
+    """A printed figure (BENCH.NAME) of one run, or None where the bench did not run at that corner."""
+    bench, _, name = figure.partition(".")
+    if not bench or not name:
+        raise TableError(f"figure {figure!r} is not BENCH.NAME")
+    log = spec_dir / bench / corner / "run.log"
+    if not log.is_file():
+        return None
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text(), flags=re.MULTILINE)
+    if not found:
+        raise TableError(f"{log} prints no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise TableError(f"{log}: unreadable {name} {found[-1]!r}") from None
+
+
 # TABLE
 
-def table_lines(config, spec_dir, corners):
+def table_lines(config, spec_dir, corners, figures=()):
     rows, known = load_config(config)
     missing = [corner for corner in corners if corner not in known]
     if missing:
@@ -95,6 +113,16 @@ def table_lines(config, spec_dir, corners):
             else:
                 cells.append("not run")
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {status} |")
+
+    # PRINTED FIGURES
+    for figure in figures:
+        cells = []
+        for corner in corners:
+            value = read_figure(spec_dir, figure, corner)
+            cells.append("not run" if value is None else f"{value:.4g}")
+        if all(cell == "not run" for cell in cells):
+            raise TableError(f"{figure} was not run at {', '.join(corners)} in {spec_dir}")
+        lines.append(f"| {figure} | | " + " | ".join(cells) + " | | information |")
     return lines
 
 
@@ -103,9 +131,11 @@ def main(argv=None):
     parser.add_argument("--config", default="benches/crossings.toml")
     parser.add_argument("--spec", default="build/crossings/spec", help="spec folder of the signoff sim run")
     parser.add_argument("--corners", required=True, help="corners, comma separated")
+    parser.add_argument("--figures", default="", help="printed figures as BENCH.NAME, comma separated")
     args = parser.parse_args(argv)
+    figures = [f for f in args.figures.split(",") if f]
     try:
-        lines = table_lines(args.config, Path(args.spec), [c for c in args.corners.split(",") if c])
+        lines = table_lines(args.config, Path(args.spec), [c for c in args.corners.split(",") if c], figures)
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

@@ -26,19 +26,23 @@ XRW IREF VBN sky130_fd_pr__res_generic_po w=2 l=2
 * Two unit elements copy 2 x I_LSB into the PMOS mirror that feeds the VCAS and VBT diodes, so neither diode closes a loop
 XMK1 nk1 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMK2 nk2 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCK1 pd VCAS nk1 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCK2 pd VCAS nk2 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* long PMOS for mirror accuracy at 20 uA
-XPD pd pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPC VCAS pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPT VBT pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gates on AVDD, never on VCAS. The copy must conduct before VCAS exists, or the bias keeps a state with no
+* current (VCAS at 0, VBN at AVDD). They run in triode and pass the copy's current to the mirror
+XCK1 pd AVDD nk1 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCK2 pd AVDD nk2 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W/L 40/2 needs 1.07 to 1.32 V of source-gate voltage at 2 x I_LSB, so the copy's drain keeps 0.30 V at sf,
+* -40 C and 1.62 V. L 2 holds the VCAS diode within 2 % of 2 x IREF / 8 with the outputs 0.34 to 1.2 V below AVDD
+XPD pd pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPC VCAS pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPT VBT pd AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * VCAS DIODE
-* Narrow and long at 2 x I_LSB so it adds the unit source's Vdsat and a margin to a cascode VGS: VCAS 1.13 to
-* 1.24 V over the corners leaves every unit source 113 to 206 mV and every cascode 116 to 486 mV above Vdsat.
-* Near the edge of saturation the unit source's Cgd couples its drain into VBN, so the source is given more than
-* the 50 mV floor. 0.95 um2 holds the diode's own offset near 3.5 mV
-XVC VCAS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.63 l=1.5 ad=0.183 as=0.183 pd=1.84 ps=1.84
+* Narrow and long at 2 x I_LSB so it adds the unit source's Vdsat and a margin to a cascode VGS: VCAS 1.09 to
+* 1.28 V over the corners, the crossings and IREF +-10 % leaves every unit source 123 to 181 mV and every cascode
+* 53 to 594 mV above Vdsat (53 mV at ss, 85 C with IREF high). Near the edge of saturation the unit source's Cgd
+* couples its drain into VBN, so the source is given more than the 50 mV floor. 1.2 um2 holds the diode's own
+* offset near 3 mV
+XVC VCAS VCAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.8 l=1.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * VBT DIODE
 * Tail reference of the clock receiver at 1/10 of its width, low Vdsat

@@ -70,3 +70,44 @@ def test_garbled_inputs_fail(tmp_path):
 
 def test_command_fails_without_a_run(tmp_path):
     assert crossings_table.main(["--spec", str(tmp_path / "none"), "--corners", "ss_cold_rlow"]) == 1
+
+
+def write_log(folder, bench, corner, text):
+    log = folder / bench / corner / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(text)
+
+
+@pytest.mark.parametrize("first, second", [(1.152, 1.243), (1.243, 1.152)])
+def test_printed_figures_land_in_their_corner_columns(tmp_path, first, second):
+    folder = write_run(tmp_path, {"ss_cold_rlow": 9.99, "ff_hot_1v62": 9.98})
+    write_log(folder, "bias", "ss_cold_rlow", f"vbn_v = 8.3e-01\nvcas_v = {first:.10e}\n")
+    write_log(folder, "bias", "ff_hot_1v62", f"vcas_v = {second:.10e}\nvbn_v = 8.1e-01\n")
+    lines = crossings_table.table_lines("benches/crossings.toml", folder, ["ss_cold_rlow", "ff_hot_1v62"],
+                                        ["bias.vcas_v"])
+    cells = [cell.strip() for cell in lines[-1].strip("|").split("|")]
+    assert cells[0] == "bias.vcas_v"
+    assert cells[2:4] == [f"{first:.4g}", f"{second:.4g}"]
+    assert cells[-1] == "information"
+
+
+def test_printed_figure_of_a_bench_not_run_is_said(tmp_path):
+    folder = write_run(tmp_path, {"ss_cold_rlow": 9.99})
+    write_log(folder, "bias", "ss_cold_rlow", "vcas_v = 1.2\n")
+    lines = crossings_table.table_lines("benches/crossings.toml", folder, ["ss_cold_rlow", "ff_hot_1v62"],
+                                        ["bias.vcas_v"])
+    assert "not run" in lines[-1]
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.table_lines("benches/crossings.toml", folder, ["ss_cold_rlow"], ["startup.vcas_end_v"])
+
+
+def test_printed_figure_missing_or_garbled_fails(tmp_path):
+    folder = write_run(tmp_path, {"ss_cold_rlow": 9.99})
+    write_log(folder, "bias", "ss_cold_rlow", "vbn_v = 0.8\n")
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.table_lines("benches/crossings.toml", folder, ["ss_cold_rlow"], ["bias.vcas_v"])
+    write_log(folder, "bias", "ss_cold_rlow", "vcas_v = high\n")
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.table_lines("benches/crossings.toml", folder, ["ss_cold_rlow"], ["bias.vcas_v"])
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.table_lines("benches/crossings.toml", folder, ["ss_cold_rlow"], ["vcas_v"])
