@@ -1,7 +1,7 @@
 * dac_clkbuf
 .subckt dac_clkbuf CLKP CLKN VBT CK CKB AVDD AVSS
 * RECEIVER
-* Tail at 10x the VBT diode (160 to 203 uA over the corners and IREF range) slews the 50 fF first stage in well under 100 ps.
+* Tail at 10x the VBT diode (161 to 203 uA over the corners and IREF range) slews the 50 fF first stage in well under 100 ps.
 * Pair and loads at 4 um and minimum L switch fully on a 0.8 Vpp differential clock
 XTL tail VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XIP ra CLKP tail AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,40 +7,91 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | ss_cold_rlow | ss | 1.62 | -40 | low | slow, cold switching with the passives opposite |
 | ss_hot_rlow | ss | 1.62 | 85 | low | the headroom corner with the passives opposite |
 | ff_hot_1v62 | ff | 1.62 | 85 | low | fast and hot at low supply |
-| ff_hot_1v62_rhigh | ff | 1.62 | 85 | high | fast and hot at low supply with the passives opposite, the switch's least margin |
+| ff_hot_1v62_rhigh | ff | 1.62 | 85 | high | fast and hot at low supply with the passives opposite |
+| sf_cold_1v62_rhigh, sf_cold_1v62_rlow | sf | 1.62 | -40 | high, low | slow PMOS mirror in the bias, the bias block's least margin |
+| sf_hot_1v62_rhigh, sf_hot_1v62_rlow | sf | 1.62 | 85 | high, low | the switch's least margin at nominal IREF |
+| fs_cold_1v62_rhigh, fs_cold_1v62_rlow | fs | 1.62 | -40 | high, low | slow NMOS stack under a fast mirror |
+| fs_hot_1v62_rhigh, fs_hot_1v62_rlow | fs | 1.62 | 85 | high, low | high VCAS, the cascode's least margin at nominal IREF |
 
-We run the bias and fullscale benches (dac_bias, dac_array, dac_switch, dac_load), the crossing bench (dac_latch with its switch) and the settle bench (dac_clkbuf, dac_logic and the whole circuit) with `make crossings`, which calls `signoff sim benches/crossings.toml` on the same rows and decks as CI. The array is the extracted layout. These runs are not part of CI.
+IREF is a deck parameter (`iref`, 78.2 uA unless a corner's params set it). The datasheet states 78.2 uA +-10 %, and these crossings take its ends where they bind:
+
+| crossing | process | supply (V) | temperature (C) | resistors, capacitors | IREF (uA) |
+|---|---|---|---|---|---|
+| ss_cold_iref_high | ss | 1.62 | -40 | high | 86.02 |
+| ss_hot_iref_high | ss | 1.62 | 85 | high | 86.02 |
+| sf_hot_1v62_rhigh_iref_high | sf | 1.62 | 85 | high | 86.02 |
+| ff_hot_iref_low | ff | 1.98 | 85 | low | 70.38 |
+| ff_hot_iref_high | ff | 1.98 | 85 | low | 86.02 |
+
+We run the bias and fullscale benches (dac_bias, dac_array, dac_switch, dac_load), the crossing bench (dac_latch with its switch and dac_clkbuf) and the start-up bench (dac_bias from zero) with `make crossings`, which calls `signoff sim benches/crossings.toml` on the same rows and decks as CI. The crossing deck sets its own IREF of 78.2 uA, so it is left out of the IREF crossings. The array is the extracted layout. These runs are not part of CI.
 
 ## Results
 
-The table was written by scripts/crossings_table.py from the `make crossings` run on this tree. The status column is signoff's, which calls the rows "met on the schematic" because only the array is drawn.
+The tables were written by scripts/crossings_table.py from the runs build/crossings and build/crossings_iref on this tree (the same commands as `make crossings`, with one run at a time). The status column is signoff's over all corners of one run, and it calls the rows "met on the schematic" because only the array is drawn. Rows marked information are printed figures with no limit.
 
 | row | limit | ss_cold_rlow | ss_hot_rlow | ff_hot_1v62 | ff_hot_1v62_rhigh | unit | status |
 |---|---|---|---|---|---|---|---|
-| settling | at most 8 | 1.266 | 1.134 | 0.686 | 0.7028 | ns | met on the schematic |
-| fullscale_outp | at least 9.8, at most 10.2 | 9.998 | 9.998 | 9.999 | 9.999 | mA | met on the schematic |
-| fullscale_outn | at least 9.8, at most 10.2 | 9.998 | 9.998 | 9.999 | 9.999 | mA | met on the schematic |
-| source_saturation_0 | at least 0.05 | 0.1133 | 0.148 | 0.1211 | 0.1209 | V | met on the schematic |
-| source_saturation_1023 | at least 0.05 | 0.1133 | 0.148 | 0.1211 | 0.1209 | V | met on the schematic |
-| cascode_saturation_0 | at least 0.05 | 0.2469 | 0.1244 | 0.2287 | 0.2117 | V | met on the schematic |
-| cascode_saturation_1023 | at least 0.05 | 0.2469 | 0.1244 | 0.2287 | 0.2117 | V | met on the schematic |
+| fullscale_outp | at least 9.8, at most 10.2 | 9.998 | 9.999 | 9.999 | 9.999 | mA | met on the schematic |
+| fullscale_outn | at least 9.8, at most 10.2 | 9.998 | 9.999 | 9.999 | 9.999 | mA | met on the schematic |
+| source_saturation_0 | at least 0.05 | 0.1439 | 0.1702 | 0.1311 | 0.1309 | V | met on the schematic |
+| source_saturation_1023 | at least 0.05 | 0.1439 | 0.1702 | 0.1311 | 0.1309 | V | met on the schematic |
+| cascode_saturation_0 | at least 0.05 | 0.2163 | 0.102 | 0.2187 | 0.2017 | V | met on the schematic |
+| cascode_saturation_1023 | at least 0.05 | 0.2163 | 0.102 | 0.2187 | 0.2017 | V | met on the schematic |
 | switch_saturation_0 | at least 0 | 0.4664 | 0.3315 | 0.2816 | 0.1446 | V | met on the schematic |
 | switch_saturation_1023 | at least 0 | 0.4664 | 0.3315 | 0.2816 | 0.1446 | V | met on the schematic |
-| crossing_rise | at least 0.55 | 0.8195 | 0.848 | 0.7942 | 0.7942 | ratio | met on the schematic |
-| crossing_fall | at least 0.55 | 0.787 | 0.813 | 0.7632 | 0.7632 | ratio | met on the schematic |
+| crossing_rise | at least 0.55 | 0.8194 | 0.8481 | 0.7941 | 0.7941 | ratio | met on the schematic |
+| crossing_fall | at least 0.55 | 0.7863 | 0.8132 | 0.7631 | 0.7631 | ratio | met on the schematic |
+| startup_time | at most 100 | 22.46 | 32.83 | 28.06 | 27.58 | us | met on the schematic |
+| bias_saturation | at least 0.05 | 0.1202 | 0.1725 | 0.1317 | 0.1317 | V | met on the schematic |
+| vcas_diode_current | at least 0.95, at most 1.05 | 0.9843 | 0.9857 | 0.9937 | 0.9937 | ratio | met on the schematic |
+| bias.vcas_v | | 1.163 | 1.243 | 1.153 | 1.153 | | information |
+| bias.vbn_v | | 0.8527 | 0.8388 | 0.8039 | 0.8039 | | information |
+| fullscale.outp_ratio | | 0.9999 | 0.9999 | 1 | 0.9999 | | information |
+| fullscale.outn_ratio | | 0.9999 | 0.9999 | 1 | 0.9999 | | information |
 
-Printed for information by the same runs:
+| row | limit | sf_cold_1v62_rhigh | sf_hot_1v62_rhigh | fs_cold_1v62_rhigh | fs_hot_1v62_rhigh | sf_cold_1v62_rlow | sf_hot_1v62_rlow | fs_cold_1v62_rlow | fs_hot_1v62_rlow | unit | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fullscale_outp | at least 9.8, at most 10.2 | 9.999 | 9.999 | 9.998 | 9.998 | 9.999 | 10 | 9.998 | 9.998 | mA | met on the schematic |
+| fullscale_outn | at least 9.8, at most 10.2 | 9.999 | 9.999 | 9.998 | 9.998 | 9.999 | 10 | 9.998 | 9.998 | mA | met on the schematic |
+| source_saturation_0 | at least 0.05 | 0.123 | 0.1434 | 0.1335 | 0.1553 | 0.1231 | 0.1435 | 0.1336 | 0.1555 | V | met on the schematic |
+| source_saturation_1023 | at least 0.05 | 0.123 | 0.1434 | 0.1335 | 0.1553 | 0.1231 | 0.1435 | 0.1336 | 0.1555 | V | met on the schematic |
+| cascode_saturation_0 | at least 0.05 | 0.3135 | 0.193 | 0.2058 | 0.09094 | 0.3226 | 0.2054 | 0.2141 | 0.1009 | V | met on the schematic |
+| cascode_saturation_1023 | at least 0.05 | 0.3135 | 0.193 | 0.2058 | 0.09094 | 0.3226 | 0.2054 | 0.2141 | 0.1009 | V | met on the schematic |
+| switch_saturation_0 | at least 0 | 0.2778 | 0.1316 | 0.3472 | 0.2001 | 0.4035 | 0.2712 | 0.4732 | 0.3404 | V | met on the schematic |
+| switch_saturation_1023 | at least 0 | 0.2778 | 0.1316 | 0.3472 | 0.2001 | 0.4035 | 0.2712 | 0.4732 | 0.3404 | V | met on the schematic |
+| crossing_rise | at least 0.55 | 0.7595 | 0.7838 | 0.8338 | 0.8599 | 0.7607 | 0.7838 | 0.8338 | 0.8599 | ratio | met on the schematic |
+| crossing_fall | at least 0.55 | 0.742 | 0.7579 | 0.7953 | 0.8269 | 0.742 | 0.7579 | 0.7953 | 0.8269 | ratio | met on the schematic |
+| startup_time | at most 100 | 20.74 | 30.5 | 20.18 | 30.7 | 20.71 | 29.54 | 20.21 | 30.7 | us | met on the schematic |
+| bias_saturation | at least 0.05 | 0.09495 | 0.144 | 0.1358 | 0.1583 | 0.09495 | 0.144 | 0.1358 | 0.1583 | V | met on the schematic |
+| vcas_diode_current | at least 0.95, at most 1.05 | 0.9848 | 0.9893 | 0.9899 | 0.9898 | 0.9848 | 0.9893 | 0.9899 | 0.9898 | ratio | met on the schematic |
+| bias.vcas_v | | 1.085 | 1.157 | 1.163 | 1.237 | 1.085 | 1.157 | 1.163 | 1.237 | | information |
+| bias.vbn_v | | 0.8075 | 0.7932 | 0.8638 | 0.8494 | 0.8075 | 0.7932 | 0.8638 | 0.8494 | | information |
+| fullscale.outp_ratio | | 0.9999 | 1 | 0.9998 | 0.9998 | 0.9999 | 1 | 0.9998 | 0.9999 | | information |
+| fullscale.outn_ratio | | 0.9999 | 1 | 0.9998 | 0.9998 | 0.9999 | 1 | 0.9998 | 0.9999 | | information |
 
-| figure | ss_cold_rlow | ss_hot_rlow | ff_hot_1v62 | ff_hot_1v62_rhigh |
-|---|---|---|---|---|
-| VBN kick at the first judged sample (uV, bound 20) | -4.6 | -5.4 | -10.5 | -15.3 |
-| VCAS kick at the first judged sample (mV, bound 2) | -0.04 | -0.05 | -0.10 | -0.14 |
-| lowest common node during the 511 to 512 step (V) | 0.633 | 0.682 | 0.765 | 0.760 |
-| spread of switch-gate crossing times (ps) | 16.6 | 13.2 | 10.8 | 10.8 |
-| VCAS (V) | 1.126 | 1.217 | 1.142 | 1.142 |
+| row | limit | ss_cold_iref_high | ss_hot_iref_high | sf_hot_1v62_rhigh_iref_high | ff_hot_iref_low | ff_hot_iref_high | unit | status |
+|---|---|---|---|---|---|---|---|---|
+| fullscale_outp | at least 9.8, at most 10.2 | 11 | 11 | 11 | 9.002 | 11 | mA | missed on the schematic |
+| fullscale_outn | at least 9.8, at most 10.2 | 11 | 11 | 11 | 9.002 | 11 | mA | missed on the schematic |
+| source_saturation_0 | at least 0.05 | 0.1518 | 0.1805 | 0.1535 | 0.1293 | 0.1505 | V | met on the schematic |
+| source_saturation_1023 | at least 0.05 | 0.1518 | 0.1805 | 0.1535 | 0.1293 | 0.1505 | V | met on the schematic |
+| cascode_saturation_0 | at least 0.05 | 0.1805 | 0.05299 | 0.1501 | 0.5943 | 0.5099 | V | met on the schematic |
+| cascode_saturation_1023 | at least 0.05 | 0.1805 | 0.05299 | 0.1501 | 0.5943 | 0.5099 | V | met on the schematic |
+| switch_saturation_0 | at least 0 | 0.2896 | 0.1346 | 0.07884 | 0.3418 | 0.2657 | V | met on the schematic |
+| switch_saturation_1023 | at least 0 | 0.2896 | 0.1346 | 0.07884 | 0.3418 | 0.2657 | V | met on the schematic |
+| startup_time | at most 100 | 22.51 | 32.79 | 30.57 | 21.91 | 22.33 | us | met on the schematic |
+| bias_saturation | at least 0.05 | 0.103 | 0.159 | 0.138 | 0.1263 | 0.1478 | V | met on the schematic |
+| vcas_diode_current | at least 0.95, at most 1.05 | 0.9808 | 0.9811 | 0.9854 | 1.014 | 1.009 | ratio | met on the schematic |
+| bias.vcas_v | | 1.188 | 1.28 | 1.192 | 1.123 | 1.195 | | information |
+| bias.vbn_v | | 0.8649 | 0.8556 | 0.8099 | 0.7865 | 0.8204 | | information |
+| fullscale.outp_ratio | | 0.9998 | 0.9998 | 0.9999 | 1 | 1 | | information |
+| fullscale.outn_ratio | | 0.9998 | 0.9998 | 0.9999 | 1 | 1 | | information |
+| bias.iref_ua | | 86.02 | 86.02 | 86.02 | 70.38 | 86.02 | | information |
 
 ## Findings
 
+- The fullscale rows miss at the IREF crossings by construction, because full scale is 1023 x IREF / 8 and the rows hold the nominal 10 mA. The ratio to 1023 x IREF / 8 stays within 0.0002 of 1 at every crossing.
+- The least cascode margin is 53 mV at ss, 85 C with IREF 10 % high. A higher IREF raises VCAS and lowers the switch common nodes together, so the datasheet range should not be widened past +10 % without moving VCAS.
+- The least switch margin is 79 mV at sf, 85 C, 1.62 V with IREF high, against 132 mV at nominal IREF.
 - The first run after the array was drawn could not read the element margins, because the extracted array renumbers its devices. The bias bench now reads replicas held at the bus voltages (note "Bias bench on the extracted array").
-- With 240 pF on VCAS, the settle bench refused ff_hot_1v62_rhigh with a VBN kick of -23.8 uV against its 20 uV bound. The common nodes move 33 mV there, the most of any case. We raised the VCAS decoupling to 480 pF and the VBN decoupling to 100 pF (note "VBN kick after a code step"), and the table above comes from that circuit.
-- Every row holds at all four crossings. The least margins are the switch's 145 mV above Vdsat and the VBN kick at ff_hot_1v62_rhigh.
+- With 240 pF on VCAS, the settle bench refused ff_hot_1v62_rhigh with a VBN kick of -23.8 uV against its 20 uV bound. We raised the VCAS decoupling to 480 pF and the VBN decoupling to 100 pF (note "VBN kick after a code step"). The settle bench is no longer part of `make crossings`, and it has not been rerun since the bias was changed (note "Bias headroom at 1.62 V").
