@@ -8,7 +8,8 @@ miygradientdac switch gate crossing of one latch driver
 * SUPPLIES AND REFERENCE
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-IREF AVDD IREF 78.2u
+.param iref=78.2u
+IREF AVDD IREF {iref}
 RREF AVDD IREF 1G
 XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias
 

@@ -58,14 +58,14 @@ def lines_of_top():
     return out
 
 
-def bias_and_array_lines():
+def bias_and_array_lines(iref_lines=("IREF AVDD IREF 78.2u",)):
     return ["* BIAS AND ARRAY", "XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias", f"XARRAY {BUSES} VBN VCAS 0 dac_array",
-            "VAVDD AVDD 0 {vdd}", "IREF AVDD IREF 78.2u", "RREF AVDD IREF 1G"]
+            "VAVDD AVDD 0 {vdd}", *iref_lines, "RREF AVDD IREF 1G"]
 
 
 def lines_of_core():
     out = ["* DC core of the benches, written by scripts/gen_top.py", ""]
-    out += bias_and_array_lines()
+    out += bias_and_array_lines(iref_lines=(".param iref=78.2u", "IREF AVDD IREF {iref}"))
     out.append("CTAIL VBT 0 1p")
 
     out += ["", "* SWITCHES", "* Group a (S1 to S32 and B0) steers to OUTP at mid-scale, group b (S33 to S63, B1 to B3) to OUTN"]
