@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
+.PHONY: levers all build main array layout layout-plot logic top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
 
 all: build main
 
@@ -99,6 +99,18 @@ tone-supplies: build
 	signoff sim benches/supplies.toml tone_supplies --corner tt --out build/tone_supplies/run; \
 	status=$$?; \
 	cat build/tone_supplies/run/spec/table.md; exit $$status
+
+# SOLVER LEVERS OUTSIDE CI
+# The settle and tone benches at ss_cold with the CI settings and with Sparse 1.3, reltol 1e-4 and a capped step
+LEVER_CORNER := ss_cold
+LEVER_SOLVER := -e '/^\* SOLVER/d' -e '/^\* KLU, reltol 1e-3/d' -e '/^\.option klu reltol=1e-3/d'
+
+levers: build
+	mkdir -p build/levers
+	sed $(LEVER_SOLVER) -e 's/^tran 1n /tran 10p /' benches/settle.sp > build/levers/settle_ref.sp
+	sed $(LEVER_SOLVER) -e 's/^tran 1n /tran 100p /' benches/tone.sp > build/levers/tone_ref.sp
+	! grep -q "option klu" build/levers/settle_ref.sp build/levers/tone_ref.sp
+	signoff sim benches/levers.toml settle settle_ref tone tone_ref --corner $(LEVER_CORNER) -j $(JOBS) --out build/levers/run
 
 # REFUSED CASE
 # The settle bench must refuse a run whose RST_N is high through the operating point

@@ -169,3 +169,39 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - The planted slip is the diode's width with a slipped decimal point. The shorter diode stays covered by the bias bench's source_saturation rows, where it reads -4 to -53 mV against the 50 mV floor.
      - ``cascode_bias`` fault against the inl row.
      - Met. In CI the fault gives inl figures of 0.84 to 1.51 LSB over the four corners (note "The cascode-bias fault and the model").
+   * - D1
+     - Started from zero with AVDD ramped in 1 us and IREF arriving 2 us later, VCAS stayed below 2 mV and VBN at AVDD for 5 ms, because the mirrored copy's cascodes took their gates from VCAS. Every bench began from an operating point, which lands on the working state.
+     - serious
+     - The copy's cascodes take their gates from AVDD, so nothing that feeds VCAS needs VCAS up first.
+     - Start-up bench at every corner and crossing (``startup_time``, at most 100 us), and the planted fault signoff/faults/bias_startup.patch, which puts the gates back on VCAS.
+     - Met. 22.2 to 32.6 us over the locked corners and 20.2 to 32.8 us over the crossings. Under the fault the bench reads 997 us (the record's length) at every corner (note "Bias start-up from zero").
+   * - D2
+     - The W/L 4/2 PMOS mirror needed 1.52 V of source-gate voltage at ss, -40 C and 1.62 V, so the copy ran in triode, the VCAS diode got 0.60 to 0.65 of its current and VCAS followed AVDD instead of IREF.
+     - serious
+     - Mirror W/L 40/2 and VCAS diode W 0.8 um. The bias bench prints the bias block's own margins and the diode's current against 2 x IREF / 8, and the crossings add sf and fs at 1.62 V and IREF at -10 % and +10 %.
+     - Rows ``bias_saturation`` (at least 50 mV) and ``vcas_diode_current`` (within 5 %) at every corner, and ``make crossings``.
+     - Met. Diode current 0.981 to 1.014 of its design value and bias margins of at least 95 mV over the locked corners and 17 crossings. The least cascode margin is 53 mV at ss, 85 C with IREF 10 % high, so IREF is specified within 10 % (doc/crossings.md, note "Bias headroom at 1.62 V").
+   * - D3
+     - Each source's common node follows its output through the switch's DIBL and is recharged at every step, an error of charge that goes as x abs(x') and that settled samples cannot see. The model had no such term and read settled samples, so its 10 MHz and 1 MHz SFDR were equal (72.8 dBc).
+     - serious
+     - SFDR from each clock period's integral of V(OUTN) - V(OUTP), in the model and on transistors. The model carries C_com (V_side_new - V_side_old)/(1 + A) for every source, with C_com and 1 + A measured by the model bench at 10.9375 MHz. The output stage that holds the switch drains still is the next design step; nothing was redesigned for it yet.
+     - Tone bench through the whole circuit at tt in CI (``sfdr_tone``, ``tone_hd3``), ss_cold and ff_hot by ``make tone-corners``. The goal ``tone_agreement_db`` holds the model's HD3 on the same record within 3 dB of the transistors'.
+     - Not met. Transistors, extracted array: 51.2 dBc at tt, 53.9 at ss_cold, 48.3 at ff_hot, all set by HD3. The model's HD3 lies 1.5 to 1.6 dB below the transistors' at all three corners. The locked sfdr_10m row reads 50.5 to 55.8 dBc on the model and stands in signoff/pending (notes "Full-scale tone through the whole circuit" and "Common-node charge in the model").
+   * - D4
+     - AVSS leaves the drawn array through one 2 um met3 pin, which a mesh of the drawn metal puts 8.3 to 9.4 mV below the element sources, about -6 % of full scale if the bias takes its ground there. Extraction is capacitance only, so no bench sees it.
+     - serious
+     - Not fixed yet. AVSS is to be pinned on the upper metal along two opposite edges, with the bias reference grounded where the array is, and checked on an extraction with wire resistance.
+     - None yet.
+     - Open, listed in signoff/pending.
+   * - D5
+     - reltol 1e-3 and the 1 ns step ceiling had been compared on the first-cut latch, the schematic array and the old decoupling, and at 1.0 to 1.5 V outputs the per-node tolerance is about one LSB.
+     - serious
+     - Compared again at ss_cold on the current latch, extracted array and decoupling: the settle deck against ``tran 10p``, reltol 1e-4 and Sparse 1.3, the tone deck against ``tran 100p``, reltol 1e-4 and Sparse 1.3.
+     - ``make levers``, recorded in the note on CPU time.
+     - See the note "CPU time of the whole-circuit transients". Every judged figure moves by less than a tenth of its margin, so the levers stay. The 1 ns ceiling draws the 511 to 512 glitch peak 0.21 LSB low, which no row judges.
+   * - D6
+     - model_agreement compared the model with the DC run its element currents came from, and never switched the binary bits. The INL margin depends on the gradient convention. Every bench fed ideal supplies.
+     - minor
+     - The model bench also solves the 126 codes 16k - 1 and 16k and predicts them from code-0 parameters alone. It prints the INL 99th percentile with the row-major scale and with a quadratic-only gradient. ``make tone-supplies`` runs the tone with 1 nH and 0.5 ohm in each supply pin.
+     - Row ``heldout_agreement`` (at most 0.3 LSB) at every corner, and the printed INL figures.
+     - Met. Held-out rms 0.00029 to 0.0006 LSB. INL 99th percentile 0.438 to 0.473 LSB with the row-major scale and 0.645 to 0.668 LSB with a quadratic gradient alone, against 0.334 to 0.372 LSB for the locked convention (each seed's own axis).

@@ -9,3 +9,7 @@ That slip lowers VCAS from 1.22 V to 0.97 V at ss, 85 C, and leaves the unit sou
 ## Fix
 
 The planted fault is now a slipped decimal point in the diode's width (6.3 um where 0.63 um belongs). VCAS falls to 0.71 to 0.77 V, the unit sources run deep in triode and follow their cascodes' thresholds, and the unit spread grows to 1.9 %. The model bench gives an inl figure of 0.95 LSB at ss, 85 C and 0.98 LSB at tt against the 0.5 LSB row, and in CI the fault is caught at every corner with 0.84 to 1.51 LSB. The smaller slip stays covered by the bias bench's saturation rows.
+
+## After the bias headroom repair
+
+The VCAS diode is now W 0.8 um, so the slipped decimal point is 8 um where 0.8 um belongs. VCAS falls by 0.33 to 0.43 V to 0.78 to 0.84 V, and the unit sources run 0.22 to 0.33 V into triode. The diode now gets its full current at every corner, so VCAS falls less than with the starved first mirror and the spread grows less. On a patched copy of the tree the model bench gives an inl figure of 0.618 LSB at tt, 0.756 at ss_cold, 0.571 at ss_hot and 0.551 at ff_hot, with a unit spread of 0.99 to 1.47 % (runs build/run_fault and build/run_fault3, model, extracted array). The fault is still caught at every corner, with ff_hot the closest at 0.05 LSB over the row.
