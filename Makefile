@@ -61,12 +61,13 @@ plots:
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the crossings of the ranges that the locked corners leave out: process and
-# passives at low supply, then IREF at the ends of its range. The crossing deck holds IREF at 78.2 uA, so it
-# stays out of the IREF crossings. The bias and fullscale runs peak near 2.3 GB, so two at a time at most
+# passives at low supply, then IREF at the ends of its range. The bias and fullscale runs peak near 2.3 GB and
+# a settle run near 6.5 GB, so two at a time at most
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_hot_1v62,ff_hot_1v62_rhigh
 CROSSED_PROCESS := sf_cold_1v62_rhigh,sf_hot_1v62_rhigh,fs_cold_1v62_rhigh,fs_hot_1v62_rhigh,sf_cold_1v62_rlow,sf_hot_1v62_rlow,fs_cold_1v62_rlow,fs_hot_1v62_rlow
 IREF_CROSSINGS := ss_cold_iref_high,ss_hot_iref_high,sf_hot_1v62_rhigh_iref_high,ff_hot_iref_low,ff_hot_iref_high
 CROSSING_BENCHES := bias fullscale crossing startup
+SETTLE_CROSSINGS := $(CROSSINGS)
 IREF_BENCHES := bias fullscale crossing startup
 CROSSING_FIGURES := bias.vcas_v,bias.vbn_v,fullscale.outp_ratio,fullscale.outn_ratio
 CROSSING_JOBS ?= 2
@@ -74,10 +75,12 @@ CROSSING_JOBS ?= 2
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS),$(CROSSED_PROCESS) -j $(CROSSING_JOBS) --out build/crossings; \
 	status=$$?; \
+	signoff sim benches/crossings.toml settle --corner $(SETTLE_CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings_settle || status=1; \
 	signoff sim benches/crossings.toml $(IREF_BENCHES) --corner $(IREF_CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings_iref || status=1; \
 	table="$(PYTHON) scripts/crossings_table.py"; \
 	{ $$table --spec build/crossings/spec --corners $(CROSSINGS) --figures $(CROSSING_FIGURES) && echo && \
 	  $$table --spec build/crossings/spec --corners $(CROSSED_PROCESS) --figures $(CROSSING_FIGURES) && echo && \
+	  $$table --spec build/crossings_settle/spec --corners $(SETTLE_CROSSINGS) && echo && \
 	  $$table --spec build/crossings_iref/spec --corners $(IREF_CROSSINGS) --figures $(CROSSING_FIGURES),bias.iref_ua; \
 	} > build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; exit $$status

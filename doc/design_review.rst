@@ -198,10 +198,10 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - Compared again at ss_cold on the current latch, extracted array and decoupling: the settle deck against ``tran 10p``, reltol 1e-4 and Sparse 1.3, the tone deck against ``tran 100p``, reltol 1e-4 and Sparse 1.3.
      - ``make levers``, recorded in the note on CPU time.
-     - See the note "CPU time of the whole-circuit transients". Every judged figure moves by less than a tenth of its margin, so the levers stay. The 1 ns ceiling draws the 511 to 512 glitch peak 0.21 LSB low, which no row judges.
+     - Settle met: at ss_cold every judged figure of the CI settings lies within a tenth of its margin of the reference (settled samples within 0.0001 LSB, settling 25 ps, VBN 0.002 uV). The 1 ns ceiling draws the 511 to 512 glitch peak at 1.00 LSB against 1.21 LSB, which no row judges. The tone's reference run did not finish, so its HD3 is not compared yet (listed in signoff/pending, note "CPU time of the whole-circuit transients").
    * - D6
      - model_agreement compared the model with the DC run its element currents came from, and never switched the binary bits. The INL margin depends on the gradient convention. Every bench fed ideal supplies.
      - minor
      - The model bench also solves the 126 codes 16k - 1 and 16k and predicts them from code-0 parameters alone. It prints the INL 99th percentile with the row-major scale and with a quadratic-only gradient. ``make tone-supplies`` runs the tone with 1 nH and 0.5 ohm in each supply pin.
      - Row ``heldout_agreement`` (at most 0.3 LSB) at every corner, and the printed INL figures.
-     - Met. Held-out rms 0.00029 to 0.0006 LSB. INL 99th percentile 0.438 to 0.473 LSB with the row-major scale and 0.645 to 0.668 LSB with a quadratic gradient alone, against 0.334 to 0.372 LSB for the locked convention (each seed's own axis).
+     - Held-out codes and conventions met: rms 0.00029 to 0.0006 LSB. INL 99th percentile 0.438 to 0.473 LSB with the row-major scale and 0.645 to 0.668 LSB with a quadratic gradient alone, against 0.334 to 0.372 LSB for the locked convention (each seed's own axis). The tone through the package has not run to its end (listed in signoff/pending).

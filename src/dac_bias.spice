@@ -50,9 +50,9 @@ XVT VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 
 * DECOUPLING
 * A code step moves every switch common node by about 18 mV through the switch's DIBL. The cascodes' Cgd puts
-* that charge on VCAS, and the unit drains follow VCAS into VBN. 480 pF on VCAS and 100 pF on VBN keep the VBN
-* kick at the first settled sample inside 20 uV with the extracted array, also at ff, 85 C and 1.62 V with the
-* resistors high, where the common nodes move 33 mV
+* that charge on VCAS, and the unit drains follow VCAS into VBN. About 440 pF on VCAS and 88 pF on VBN (VBN sits
+* near threshold, below the oxide's 100 pF) keep the VBN kick at the first settled sample inside 20 uV with the
+* extracted array, also at ff, 85 C and 1.62 V with the resistors high, where the common nodes move 33 mV
 XDN1 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDN2 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58
 XDN3 AVSS VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58

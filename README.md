@@ -137,7 +137,10 @@ The project needs the `signoff` command, which judges every row of the specifica
 - `make layout-plot` redraws doc/dac_array.png from the layout.
 - `make flow` runs the OpenROAD flow of dac_logic into build/flow and prints its slack and violations.
 - `make plots` redraws the datasheet's curves (doc/settle_tt.png, doc/staircase_tt.png, doc/model_inl_dnl.png, doc/model_spectrum_10m.png, doc/dac_logic.png) from the runs of the last `make signoff`.
-- `make crossings` runs the bias, fullscale, crossing and settle benches at the four crossings outside the locked corners (benches/crossings.toml) and prints their table, which doc/crossings.md records. It is not part of CI.
+- `make crossings` runs the bias, fullscale, crossing and settle benches at the four crossings outside the locked corners, and the bias, fullscale, crossing and startup benches at sf and fs at 1.62 V and at IREF 10 % low and high (benches/crossings.toml), and prints their tables, which doc/crossings.md records. It is not part of CI.
+- `make tone-corners` runs the tone bench at ss_cold and ff_hot, one run at a time, outside CI.
+- `make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each supply pin (benches/package.inc), outside CI.
+- `make levers` runs the settle and tone benches at ss_cold with the CI's solver settings and with the reference settings (Sparse 1.3, reltol 1e-4, a capped step), outside CI.
 - `make reset-case` runs the settle bench with RST_N high through the operating point (tests/cases/settle_reset_at_zero.inc) and passes only when the bench refuses the run. It is not part of CI.
 - `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 and the inverter delay table under build/tables/.
 - `make stimulus` rewrites the benches' stimulus files under benches/stim/.

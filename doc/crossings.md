@@ -23,11 +23,11 @@ IREF is a deck parameter (`iref`, 78.2 uA unless a corner's params set it). The 
 | ff_hot_iref_low | ff | 1.98 | 85 | low | 70.38 |
 | ff_hot_iref_high | ff | 1.98 | 85 | low | 86.02 |
 
-We run the bias and fullscale benches (dac_bias, dac_array, dac_switch, dac_load), the crossing bench (dac_latch with its switch and dac_clkbuf) and the start-up bench (dac_bias from zero) with `make crossings`, which calls `signoff sim benches/crossings.toml` on the same rows and decks as CI. The crossing deck sets its own IREF of 78.2 uA, so it is left out of the IREF crossings. The array is the extracted layout. These runs are not part of CI.
+We run the bias and fullscale benches (dac_bias, dac_array, dac_switch, dac_load), the crossing bench (dac_latch with its switch and dac_clkbuf) and the start-up bench (dac_bias from zero) with `make crossings`, which calls `signoff sim benches/crossings.toml` on the same rows and decks as CI. `make crossings` also runs the settle bench (the whole circuit) at the first four crossings. The array is the extracted layout. These runs are not part of CI.
 
 ## Results
 
-The tables were written by scripts/crossings_table.py from the runs build/crossings and build/crossings_iref on this tree (the same commands as `make crossings`, with one run at a time). The status column is signoff's over all corners of one run, and it calls the rows "met on the schematic" because only the array is drawn. Rows marked information are printed figures with no limit.
+The tables were written by scripts/crossings_table.py from the runs build/crossings and build/crossings_iref on this tree, with the crossing rows of the IREF crossings from build/crossings_iref_crossing (run after the crossing deck took the IREF parameter) (the same commands as `make crossings`, with one run at a time). The status column is signoff's over all corners of one run, and it calls the rows "met on the schematic" because only the array is drawn. Rows marked information are printed figures with no limit.
 
 | row | limit | ss_cold_rlow | ss_hot_rlow | ff_hot_1v62 | ff_hot_1v62_rhigh | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -79,6 +79,8 @@ The tables were written by scripts/crossings_table.py from the runs build/crossi
 | cascode_saturation_1023 | at least 0.05 | 0.1805 | 0.05299 | 0.1501 | 0.5943 | 0.5099 | V | met on the schematic |
 | switch_saturation_0 | at least 0 | 0.2896 | 0.1346 | 0.07884 | 0.3418 | 0.2657 | V | met on the schematic |
 | switch_saturation_1023 | at least 0 | 0.2896 | 0.1346 | 0.07884 | 0.3418 | 0.2657 | V | met on the schematic |
+| crossing_rise | at least 0.55 | 0.8202 | 0.8481 | 0.7843 | 0.7737 | 0.7744 | ratio | met on the schematic |
+| crossing_fall | at least 0.55 | 0.787 | 0.8132 | 0.7581 | 0.7494 | 0.7489 | ratio | met on the schematic |
 | startup_time | at most 100 | 22.51 | 32.79 | 30.57 | 21.91 | 22.33 | us | met on the schematic |
 | bias_saturation | at least 0.05 | 0.103 | 0.159 | 0.138 | 0.1263 | 0.1478 | V | met on the schematic |
 | vcas_diode_current | at least 0.95, at most 1.05 | 0.9808 | 0.9811 | 0.9854 | 1.014 | 1.009 | ratio | met on the schematic |
@@ -94,4 +96,4 @@ The tables were written by scripts/crossings_table.py from the runs build/crossi
 - The least cascode margin is 53 mV at ss, 85 C with IREF 10 % high. A higher IREF raises VCAS and lowers the switch common nodes together, so the datasheet range should not be widened past +10 % without moving VCAS.
 - The least switch margin is 79 mV at sf, 85 C, 1.62 V with IREF high, against 132 mV at nominal IREF.
 - The first run after the array was drawn could not read the element margins, because the extracted array renumbers its devices. The bias bench now reads replicas held at the bus voltages (note "Bias bench on the extracted array").
-- With 240 pF on VCAS, the settle bench refused ff_hot_1v62_rhigh with a VBN kick of -23.8 uV against its 20 uV bound. We raised the VCAS decoupling to 480 pF and the VBN decoupling to 100 pF (note "VBN kick after a code step"). The settle bench is no longer part of `make crossings`, and it has not been rerun since the bias was changed (note "Bias headroom at 1.62 V").
+- With 240 pF on VCAS, the settle bench refused ff_hot_1v62_rhigh with a VBN kick of -23.8 uV against its 20 uV bound. We raised the VCAS decoupling to 480 pF and the VBN decoupling to 100 pF (note "VBN kick after a code step"). The settle bench has not been rerun at the crossings since the bias was changed (note "Bias headroom at 1.62 V"), so its table from the earlier bias is not repeated here; `make crossings` runs it again.

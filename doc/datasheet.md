@@ -4,11 +4,11 @@ miygradientdac is a 10-bit, 100 MS/s current-steering DAC for the transmit path 
 
 ## Design
 
-D[9:0] is registered on CKB by dac_logic, whose row-column encoder, T(8n+m) = a_m b_n + b_(n+1), turns the six MSBs into 63 thermometer lines. The four LSBs pass through the same two register stages. 67 latch drivers take the word on the rising edge of CK and drive the gates of 68 NMOS switch pairs with a crossing point shifted high, so both switches of a pair are never off together. Each pair steers one source of the array to OUTP or OUTN. Source k of array B (16 elements) is thermometer bit k, and source 64 is cut into the binary bits B3 to B0 (8, 4, 2 and 1 elements) and one dummy element BD that always goes to AVDD. dac_bias copies IREF into the array's gate bias VBN and sets the cascode bias VCAS from a separate diode, so it has no loop and no start-up state. dac_clkbuf turns the differential clock into CK for the latches and CKB for the logic.
+D[9:0] is registered on CKB by dac_logic, whose row-column encoder, T(8n+m) = a_m b_n + b_(n+1), turns the six MSBs into 63 thermometer lines. The four LSBs pass through the same two register stages. 67 latch drivers take the word on the rising edge of CK and drive the gates of 68 NMOS switch pairs with a crossing point shifted high, so both switches of a pair are never off together. Each pair steers one source of the array to OUTP or OUTN. Source k of array B (16 elements) is thermometer bit k, and source 64 is cut into the binary bits B3 to B0 (8, 4, 2 and 1 elements) and one dummy element BD that always goes to AVDD. dac_bias copies IREF into the array's gate bias VBN and sets the cascode bias VCAS from a separate diode fed by a mirrored copy of IREF. The copy's cascodes are gated from AVDD, so the bias leaves its zero-current state as soon as IREF arrives and reaches its operating point 20 to 33 us later. dac_clkbuf turns the differential clock into CK for the latches and CKB for the logic.
 
 | block | what it is |
 |---|---|
-| dac_bias | wide-swing cascode bias, 8 reference elements, VCAS diode fed by a mirrored copy of IREF, 100 pF on VBN and 480 pF on VCAS |
+| dac_bias | wide-swing cascode bias, 8 reference elements, VCAS diode (W/L 0.8/1.5 um) fed by a mirrored copy of IREF through a W/L 40/2 PMOS mirror, about 88 pF of MOS decoupling on VBN and 440 pF on VCAS |
 | dac_array | 1024 unit elements (W/L 5/5.2 um source, 5/0.5 um cascode) and a ring of 132 dummies, drawn at 12 x 26.5 um pitch, 447,915 um2 |
 | dac_switch | NMOS pair, 0.5 um per LSB at weight 16, every gate padded to the same load |
 | dac_latch | master-slave latch with set and clear, driver stages with a 5:1 pull-up |
@@ -26,7 +26,7 @@ D[9:0] is registered on CKB by dac_logic, whose row-column encoder, T(8n+m) = a_
 |---|---|---|---|
 | AVDD, AVSS | supply | 1.62 to 1.98 V | array, bias, switches, latches, clock buffer, loads |
 | DVDD, DVSS | supply | 1.62 to 1.98 V | logic |
-| IREF | input | 78.2 uA into the pin | reference current, from a source of 1 Gohm or more |
+| IREF | input | 78.2 uA into the pin, within 10 % | reference current, from a source of 1 Gohm or more; full scale is 1023 x IREF / 8 |
 | CLKP, CLKN | input | 0.8 Vpp differential or more about 0.9 V | sample clock, 100 MHz |
 | D[9:0] | input | CMOS, offset binary | data, valid 0 to 2 ns after CK rises, taken on the next CK falling edge |
 | RST_N | input | CMOS, low active | sets the logic and the latch drivers to mid-scale (code 512) |
@@ -104,7 +104,7 @@ The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um
 
 - Headroom. Each output swings 0.5 V below AVDD, and at 1.62 V and 85 C with the resistors at their high corner the output falls to about 1.01 V. A source, a cascode and a switch must all stay in saturation under it, so the 1 V overdrive of the reference design is out of reach. The unit source runs at gm/ID near 6 (overdrive near 0.33 V) and buys its matching with 26 um2 of area instead.
 - Segmentation. 10 bits need only four binary bits. They are cut from the 64th unary source (8, 4, 2 and 1 elements, and one dummy) instead of a separate binary array, so every LSB of current shares the array's gradient cancellation. The binary elements of source 64 are chosen so that each bit's centroid sits as close to the array centre as the positions allow.
-- Cascode bias. A plain cascode mirror would need one threshold more than the stack can give at 1.62 V. dac_bias is a wide-swing mirror whose VCAS diode adds the unit source's saturation voltage and a margin to a cascode's gate-source voltage. The diode is fed by a mirrored copy of IREF, so it has no loop and needs no start-up circuit, and it tracks the cascode's threshold over the corners.
+- Cascode bias. A plain cascode mirror would need one threshold more than the stack can give at 1.62 V. dac_bias is a wide-swing mirror whose VCAS diode adds the unit source's saturation voltage and a margin to a cascode's gate-source voltage. The diode is fed by a mirrored copy of IREF and tracks the cascode's threshold over the corners. The copy's cascodes take their gates from AVDD, because a copy gated from VCAS kept the bias at zero current after power-up.
 
 ## What is not covered
 

@@ -46,3 +46,25 @@ Each lever set was compared on the settle deck, the shortest that exercises it, 
 | gate_cross_spread_ps | printed | 55.8 | 56.7 | 80.0 | 79.9 |
 
 Run A agreed as closely (settling within 30 ps, every other figure as for B). Every judged figure of run B lies well inside a tenth of its limit at both corners, so all the levers are kept. The binary switch widths were changed after these runs; the change does not touch the simulator settings.
+
+## Comparison on the current circuit at ss_cold
+
+The review of the built design asked for the levers to be compared again, because the runs above used the first-cut latch, the schematic array and the old decoupling. `make levers` runs the settle and tone decks at ss_cold with the CI settings (KLU, reltol 1e-3, `tran 1n`) and as references with Sparse 1.3 and the configuration's reltol of 1e-4, the settle deck with `tran 10p` and the tone deck with `tran 100p`. These runs used the balanced latch, the extracted array and the present decoupling, with the bias's mirrored copy as it was before the start-up repair (W/L 4/2, VCAS diode W 0.63 um). That repair changes only DC levels.
+
+Settle deck at ss_cold (runs build/levers/run_settle_ci and build/levers/run_settle_ref, extracted array):
+
+| figure | allowed change | CI settings | reference |
+|---|---|---|---|
+| points | | 825 | 9,888 |
+| CPU (min) | | 4.4 | 57.8 |
+| settled samples | 0.02 LSB | | within 0.0001 LSB |
+| settle_ns | 0.7 ns (a tenth of the margin) | 1.017 | 1.042 |
+| vbn_kick_uv | 1.35 uV | -6.4686 | -6.4672 |
+| vcas_kick_mv | 0.2 mV | -0.05266 | -0.05266 |
+| glitch_peak_lsb | printed | 1.001 | 1.211 |
+| common_node_min_v | printed | 0.6302 | 0.6269 |
+| gate_cross_spread_ps | printed | 16.5 | 15.3 |
+
+Every judged figure agrees far inside a tenth of its margin, so the levers stay for the settle, staircase and whole decks. The 1 ns ceiling draws the glitch of the 511 to 512 step from too few points: its peak reads 1.00 LSB against 1.21 LSB with 10 ps steps. No row judges the peak, and the settling time, which does depend on the glitch's tail, moved by 25 ps.
+
+The tone deck at ss_cold with the CI settings gave SFDR 53.94 dBc and HD3 -53.94 dBc in 22.0 CPU minutes (7,136 points). Its reference (Sparse, reltol 1e-4, `tran 100p`) was stopped after 117 CPU minutes without finishing, to free memory for the CI run, so the tone's HD3 has not been compared yet and the lever is unproven for the tone. A `tran 10p` reference of the 765 ns record would take about 76,500 steps, several CPU hours, and was not run.

@@ -34,4 +34,4 @@ HD3 sets SFDR at every corner and grows from ss_cold to ff_hot, so ff_hot is the
 
 ## Supplies through the package
 
-`make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each of AVDD, AVSS, DVDD and DVSS (benches/package.inc). It has no figures yet. Its first run was stopped after 40 CPU minutes without finishing, nearly twice the time of the run with ideal supplies.
+`make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each of AVDD, AVSS, DVDD and DVSS (benches/package.inc). It has no figures yet. Two runs were stopped without finishing, after 40 and 36 CPU minutes, nearly twice the time of the run with ideal supplies, to leave memory for other runs. Its full CPU time is not known yet.
