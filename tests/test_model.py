@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "array"))
 
-import gen_map  # noqa: E402
 import linearity  # noqa: E402
 import run_model  # noqa: E402
 
@@ -31,18 +30,6 @@ FIGURES = ["inl_p99_lsb", "dnl_p99_lsb", "sfdr_10m_dbc", "sfdr_1m_dbc", "hd3_10m
            "tone_sfdr_dbc", "tone_hd2_dbc", "tone_hd3_dbc", "tone_hd5_dbc", "tone_settled_sfdr_dbc",
            "agreement_rms_lsb", "heldout_rms_lsb", "inl_gradient_p99_lsb", "inl_rowmajor_p99_lsb",
            "inl_p99_rowmajor_lsb", "inl_p99_quadratic_lsb", "spectral_step_error_lsb", "unit_sigma_ratio"]
-
-
-@pytest.fixture(scope="module")
-def array_map(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("array")
-    gen_map.generate(gen_map.ARRAY_A, folder)
-    return folder / gen_map.MAP_FILE
-
-
-@pytest.fixture(scope="module")
-def model_binary(tmp_path_factory):
-    return run_model.compile_model(tmp_path_factory.mktemp("model"))
 
 
 def run_runner(params, work, array_map):

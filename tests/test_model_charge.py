@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "array"))
 
-import gen_map  # noqa: E402
 import linearity  # noqa: E402
 import run_model  # noqa: E402
 
@@ -28,20 +27,8 @@ GAIN = 10.0
 
 
 @pytest.fixture(scope="module")
-def array_map(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("array")
-    gen_map.generate(gen_map.ARRAY_A, folder)
-    return folder / gen_map.MAP_FILE
-
-
-@pytest.fixture(scope="module")
 def array(array_map):
     return run_model.Array(*run_model.read_map(array_map))
-
-
-@pytest.fixture(scope="module")
-def model_binary(tmp_path_factory):
-    return run_model.compile_model(tmp_path_factory.mktemp("model"))
 
 
 def model_params(charged=None, capacitance_pf=C_COM_PF):
