@@ -109,5 +109,8 @@ The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um
 ## What is not covered
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
+- SFDR at 10 MHz misses the specification's 60 dBc on the model and on transistors. HD3 comes from the charge that recharges each source's common node at every step, and an output stage that holds the switch drains still is the next design step.
+- The array's ground leaves through one 2 um met3 pin, and the array is extracted without wire resistance, so the ground drop across the array is not in any simulation.
+- Every bench feeds ideal supplies. The tone through a package network (1 nH and 0.5 ohm per supply pin) has not run to its end.
 - Only the array is drawn. The other blocks are simulated as schematics with estimated wire loads, and the logic as kit cells with its own routed parasitics only in the flow's timing.
-- Linearity over 500 seeds, SFDR and the step response come from the model. Its agreement with the transistors is checked on the 64-code staircase and on 126 held-out codes at each corner, and its HD3 against the transistor tone bench at tt.
+- Linearity over 500 seeds, the 500-seed SFDR and the step response come from the model. The INL row scales each seed's gradient so that sequential switching along that seed's own gradient axis gives 4 LSB. With row-major sequential switching as the scale the same 500 seeds give 0.44 to 0.47 LSB, and with a quadratic gradient alone 0.65 to 0.67 LSB. Its agreement with the transistors is checked on the 64-code staircase and on 126 held-out codes at each corner, and its HD3 against the transistor tone bench at tt.
