@@ -40,17 +40,17 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| unit sigma(I)/I, 30 fixed-seed samples | at most 1.0 % | 0.471 % | | | | extracted array, mismatch bench |
-| 64-code MSB staircase, worst settled sample against the endpoint line (LSB) | at most 1 | 0.0085 | 0.016 | 0.015 | 0.0097 | extracted array, staircase bench |
-| 511 to 512 settling into 0.5 LSB (ns) | at most 8 | 0.70 | 1.02 | 0.98 | 0.65 | extracted array, settle bench |
-| power at 100 MS/s (mW) | at most 48 | 19.40 | | | | extracted array, whole bench |
-| 24 ten-bit codes through the logic, worst settled sample (LSB) | at most 1 | 0.0068 | | | | extracted array, whole bench |
-| INL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.372 | 0.334 | 0.336 | model |
-| DNL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.146 | 0.153 | 0.142 | 0.143 | model |
+| unit sigma(I)/I, 30 fixed-seed samples | at most 1.0 % | 0.467 % | | | | extracted array, mismatch bench |
+| 64-code MSB staircase, worst settled sample against the endpoint line (LSB) | at most 1 | 0.0111 | 0.0129 | 0.0148 | 0.0134 | extracted array, staircase bench |
+| 511 to 512 settling into 0.5 LSB (ns) | at most 8 | 0.70 | 1.65 | 0.97 | 0.65 | extracted array, settle bench |
+| power at 100 MS/s (mW) | at most 48 | 19.41 | | | | extracted array, whole bench |
+| 24 ten-bit codes through the logic, worst settled sample (LSB) | at most 1 | 0.0090 | | | | extracted array, whole bench |
+| INL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.373 | 0.334 | 0.335 | model |
+| DNL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.146 | 0.153 | 0.142 | 0.142 | model |
 | SFDR, 10 MHz at 100 MS/s, 1st percentile of 500 seeds, from period integrals (dBc) | at least 60 | 53.4 | 55.8 | 54.5 | 50.5 | model, missed |
-| model against the transistors' 64-code DC staircase, rms (LSB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0004 | model and extracted array, model bench |
-| stretch: INL, 99th percentile (LSB) | at most 0.3 | 0.352 | 0.372 | 0.334 | 0.336 | model, missed |
-| stretch: SFDR, 1 MHz, from period integrals (dBc) | at least 70 | 69.5 | 70.7 | 70.7 | 67.5 | model, missed at tt and ff_hot |
+| model against the transistors' 64-code DC staircase, rms (LSB) | at most 0.3 | 0.0002 | 0.0003 | 0.0005 | 0.0004 | model and extracted array, model bench |
+| stretch: INL, 99th percentile (LSB) | at most 0.3 | 0.352 | 0.373 | 0.334 | 0.335 | model, missed |
+| stretch: SFDR, 1 MHz, from period integrals (dBc) | at least 70 | 69.5 | 70.7 | 70.7 | 67.5 | model, missed where below 70 |
 | logic bench failures | 0 | 0 | | | | Icarus, RTL and model |
 | MSB codes covered by the logic bench | at least 64 | 64 | | | | Icarus |
 | unknown outputs after reset | 0 | 0 | | | | Icarus, RTL and kit-cell netlist |
@@ -59,10 +59,16 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | router violations | 0 | 0 | | | | OpenROAD flow |
 | full-scale current, every source on OUTP (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
 | full-scale current, every source on OUTN (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
-| unit source Vds - Vdsat (mV) | at least 50 | 199 | 113 | 148 | 206 | bias bench |
-| cascode Vds - Vdsat (mV) | at least 50 | 321 | 240 | 116 | 486 | bias bench |
+| unit source Vds - Vdsat (mV) | at least 50 | 146 | 144 | 170 | 140 | bias bench |
+| cascode Vds - Vdsat (mV) | at least 50 | 374 | 209 | 94 | 552 | bias bench |
 | weight-16 switch Vds - Vdsat (mV) | at least 0 | 322 | 339 | 189 | 304 | bias bench |
-| switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.806, 0.777 | 0.820, 0.787 | 0.848, 0.813 | 0.775, 0.748 | crossing bench |
+| switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.805, 0.779 | 0.819, 0.786 | 0.848, 0.813 | 0.777, 0.750 | crossing bench |
+| SFDR of a full-scale 10.94 MHz tone through the whole circuit, from period integrals (dBc) | at least 60 | 51.2 | 53.9 | | 48.3 | extracted array, tone bench (ss_cold and ff_hot outside CI by make tone-corners, on the bias before its start-up repair), missed |
+| model's HD3 on the same record against the transistors' (dB apart) | at most 3 | 1.57 | | | | model and extracted array |
+| 126 held-out DC codes predicted from code 0 alone, rms (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0006 | 0.0004 | model and extracted array, model bench |
+| start-up from zero, IREF's arrival to VBN and VCAS within 1 % (us) | at most 100 | 22.2 | 22.6 | 32.6 | 22.3 | startup bench |
+| bias block's own devices, Vds - Vdsat (mV) | at least 50 | 146 | 120 | 173 | 137 | bias bench |
+| VCAS diode current over 2 x IREF / 8 | 0.95 to 1.05 | 1.001 | 0.984 | 0.986 | 1.011 | bias bench |
 | elements off their assigned bus | 0 | 0 | | | | element checker, extracted array |
 
 The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.03 to 0.07 LSB. The gradient alone gives 0.246 LSB. The model run at tt with the measured element currents scaled to a spread of 0.3 % gives 0.299 LSB, so the stretch row would need about 2.3 times the unit area. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge sets HD3 and grows with the tone frequency, so the 10 MHz row is missed at every corner and the 1 MHz figure lies 15 to 17 dB higher. ff_hot is the worst corner, where the switch gain 1 + A falls to 9.4.
@@ -71,13 +77,13 @@ The model's parameters, as measured by the model bench:
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| unit current (uA) | 9.806 | 9.810 | 9.800 | 9.804 |
-| unit spread, 1024 elements of one fixed-seed draw (%) | 0.458 | 0.547 | 0.396 | 0.404 |
-| element output resistance through its switch (Gohm) | 2.65 | 1.63 | 0.99 | 2.08 |
+| unit current (uA) | 9.806 | 9.811 | 9.800 | 9.804 |
+| unit spread, 1024 elements of one fixed-seed draw (%) | 0.455 | 0.549 | 0.398 | 0.401 |
+| element output resistance through its switch (Gohm) | 2.00 | 2.04 | 0.95 | 1.37 |
 | load resistance (ohm) | 50.09 | 54.60 | 61.00 | 46.08 |
 | step delay from CK rising (ns) | 0.32 | 0.56 | 0.49 | 0.17 |
 | step time constant (ns) | 0.19 | 0.17 | 0.22 | 0.27 |
-| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.197 | 1.222 | 1.237 | 1.176 |
+| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.197 | 1.223 | 1.244 | 1.176 |
 | switch gain 1 + A at mid-scale, weight 16 | 14.47 | 21.57 | 20.72 | 9.35 |
 
 ## Curves
