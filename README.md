@@ -76,11 +76,11 @@ signoff/dac_array.toml also holds the drawn array to zero DRC errors (KLayout de
 
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
-| latch driver's last stage with its widths exchanged, so the gates cross low | signoff/faults/latch_crossing.patch | crossing_rise, crossing_fall | FAULT_CROSS |
+| latch driver's last stage with its widths exchanged, so the gates cross low | signoff/faults/latch_crossing.patch | crossing_rise, crossing_fall | 0.11 to 0.14 and 0.09 to 0.12 |
 | two elements with exchanged bus tracks, which LVS accepts | signoff/faults/array_swap.patch | element_placement | 2 misplaced |
-| encoder row code compared with > where >= belongs | signoff/faults/encoder_off_by_one.patch | logic_bench | FAULT_ENC |
-| VCAS diode 8 um wide where 0.8 um belongs | signoff/faults/cascode_bias.patch | inl | FAULT_CAS |
-| the copy's cascodes gated from VCAS again, which keeps the bias at zero current | signoff/faults/bias_startup.patch | startup_time | FAULT_START |
+| encoder row code compared with > where >= belongs | signoff/faults/encoder_off_by_one.patch | logic_bench | 6844 failures |
+| VCAS diode 8 um wide where 0.8 um belongs | signoff/faults/cascode_bias.patch | inl | 0.55 to 0.76 LSB |
+| the copy's cascodes gated from VCAS again, which keeps the bias at zero current | signoff/faults/bias_startup.patch | startup_time | 997 us, the record's length after IREF, at every corner |
 
 Printed for information by the same run:
 
@@ -121,7 +121,7 @@ The bias, fullscale, crossing and startup benches at twelve crossings of process
 
 ### CPU time and memory
 
-Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took {CI_CPU} CPU minutes and {CI_WALL} minutes of wall time, within the budget of 200 CPU minutes and 60 minutes on 8 cores.
+Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. The runs' own reports add up to about 187 CPU minutes for all of `.ci/run`, within the budget of 200. Its wall time was about 90 minutes, over the budget of 60 minutes on 8 cores, because the tone run and the model bench's four runs under the cascode-bias fault came last, with fewer than three runs side by side. The order of the long runs, or a shorter model bench, must bring it back under 60 minutes.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|
@@ -149,6 +149,8 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 - the stretch rows inl_stretch and sfdr_1m_stretch, which gate nothing;
 - the array's ground, which leaves through one 2 um pin and is not yet extracted with wire resistance (design review D4);
 - the tone through a package network (`make tone-supplies`), the tone's solver comparison (`make levers`) and the settle bench at the crossings since the bias repair, none of which has run to its end.
+
+The CI's wall time of about 90 minutes is over its 60-minute budget on 8 cores (above).
 
 ## Tools
 
