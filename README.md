@@ -121,7 +121,7 @@ The bias, fullscale, crossing and startup benches at twelve crossings of process
 
 ### CPU time and memory
 
-Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. The runs' own reports add up to about 187 CPU minutes for all of `.ci/run`, within the budget of 200. Its wall time was about 90 minutes, over the budget of 60 minutes on 8 cores, because the tone run and the model bench's four runs under the cascode-bias fault came last, with fewer than three runs side by side. The order of the long runs, or a shorter model bench, must bring it back under 60 minutes.
+Each ngspice run uses one thread. The times are those ngspice and the benches report for each run of the same CI run, on an 8-core machine with three runs side by side. All of `.ci/run` took 190 CPU minutes (/usr/bin/time), within the budget of 200. Its wall time was 93 minutes, over the budget of 60 minutes on 8 cores, because the tone run and the model bench's four runs under the cascode-bias fault came last, with fewer than three runs side by side. The order of the long runs, or a shorter model bench, must bring it back under 60 minutes.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 - the array's ground, which leaves through one 2 um pin and is not yet extracted with wire resistance (design review D4);
 - the tone through a package network (`make tone-supplies`), the tone's solver comparison (`make levers`) and the settle bench at the crossings since the bias repair, none of which has run to its end.
 
-The CI's wall time of about 90 minutes is over its 60-minute budget on 8 cores (above).
+The CI's wall time of 93 minutes is over its 60-minute budget on 8 cores (above).
 
 ## Tools
 
