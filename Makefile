@@ -1,9 +1,13 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-# One whole-circuit ngspice run peaks at 6.4 GB, so parallel runs are limited by memory, not cores
+# One whole-circuit ngspice run peaks at 6.4 GB, so parallel runs are limited by memory, not cores.
+# The array's own configuration runs only DC decks of the array, which peak near 2.4 GB
 RUN_PEAK_KB := 6900000
-JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ { n = int($$2 / peak); if (n > cores) n = cores; print (n < 1) ? 1 : n }' /proc/meminfo)
+ARRAY_PEAK_KB := 2700000
+jobs_for = $(shell awk -v peak=$(1) -v cores=$$(nproc) '/^MemAvailable/ { n = int($$2 / peak); if (n > cores) n = cores; print (n < 1) ? 1 : n }' /proc/meminfo)
+JOBS ?= $(call jobs_for,$(RUN_PEAK_KB))
+ARRAY_JOBS ?= $(call jobs_for,$(ARRAY_PEAK_KB))
 
 MAIN_RUN := build/signoff/dac.sim
 
@@ -166,7 +170,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run signoff/dac_array.toml -j $(JOBS)
+	signoff run signoff/dac_array.toml -j $(ARRAY_JOBS)
 	signoff run signoff/dac.toml -j $(JOBS)
 
 clean:
