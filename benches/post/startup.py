@@ -36,11 +36,31 @@ def startup_time(time, traces, targets, arrival, band):
     return time[first_inside] - arrival
 
 
+def supply_current(time, current, settle_window):
+    """Peak and settled current drawn from the supply, given the source's own current (negative when it
+    delivers). The settled value is the mean over the record's last settle_window seconds."""
+    if time[-1] - time[0] <= settle_window:
+        raise measure.MeasureError(f"the record is shorter than the settling window of {settle_window:g} s")
+    drawn = -current
+    settled = float(np.mean(drawn[time >= time[-1] - settle_window]))
+    if not settled > 0:
+        raise measure.MeasureError(f"the settled supply current is {settled:g} A, not drawn from the supply")
+    return float(np.max(drawn)), settled
+
+
+def lowest_after(time, trace, start):
+    if time[-1] <= start:
+        raise measure.MeasureError(f"the record ends at {time[-1]:g} s, before the supply is up at {start:g} s")
+    return float(np.min(trace[time >= start]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Time for the bias to reach its operating point from zero")
     parser.add_argument("--dir", default=None, help="run folder with startup.dat and run.log (default $SIGNOFF_DIR)")
     parser.add_argument("--iref-us", type=float, required=True, help="time at which IREF arrives")
+    parser.add_argument("--ramp-us", type=float, required=True, help="time at which AVDD reaches its value")
     parser.add_argument("--band", type=float, default=0.01, help="band about the operating point, as a fraction")
+    parser.add_argument("--settle-us", type=float, default=10.0, help="end of the record averaged for the settled current")
     args = parser.parse_args(argv)
 
     def figures():
@@ -56,10 +76,17 @@ def main(argv=None):
         traces = [measure.column(waves, "vbn"), measure.column(waves, "vcas")]
         arrival = args.iref_us * 1e-6
         elapsed = startup_time(waves["time"], traces, targets, arrival, args.band)
+        peak, settled = supply_current(waves["time"], measure.column(waves, "i(vavdd)"), args.settle_us * 1e-6)
+        outp = measure.column(waves, "outp")
         return {
             "startup_us": elapsed * 1e6,
             "vbn_end_v": float(traces[0][-1]),
             "vcas_end_v": float(traces[1][-1]),
+            "avdd_peak_ma": peak * 1e3,
+            "avdd_settled_ma": settled * 1e3,
+            "avdd_peak_ratio": peak / settled,
+            "vbn_peak_v": float(np.max(traces[0])),
+            "outp_low_v": lowest_after(waves["time"], outp, args.ramp_us * 1e-6),
         }
 
     return measure.run(figures)
