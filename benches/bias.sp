@@ -79,7 +79,8 @@ print cascode_margin_0_v
 print switch_margin_0_v
 
 * BIAS BLOCK
-* The diodes are saturated by construction, and the copy's cascodes have their gates on AVDD and run in triode
+* The mirror, VCAS and VBT diodes are saturated by construction, the copy's cascodes have their gates on AVDD
+* and run in triode, and the start-up bypass sits below threshold
 let bias_margin_v = 10
 foreach d mr1 mr2 mr3 mr4 mr5 mr6 mr7 mr8 cr1 cr2 cr3 cr4 cr5 cr6 cr7 cr8 mk1 mk2
   let m = @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vdsat]
@@ -99,6 +100,19 @@ let vcas_diode_ratio = @m.xbias.xvc.msky130_fd_pr__nfet_01v8[id] / (2 * @iref[dc
 print vcas_diode_ratio
 let iref_ua = @iref[dc] * 1e6
 print iref_ua
+
+* START-UP BYPASS
+let bypass_na = 0
+let bypass_overdrive_v = -10
+foreach d su1 su2 su3 su4 su5 su6 su7 su8
+  let bypass_na = bypass_na + @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[id] * 1e9
+  let m = @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vgs] - @m.xbias.x{$d}.msky130_fd_pr__nfet_01v8[vth]
+  if m > bypass_overdrive_v
+    let bypass_overdrive_v = m
+  end
+end
+print bypass_na
+print bypass_overdrive_v
 
 * CODE 1023
 alterparam outp_on=1

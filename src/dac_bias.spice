@@ -19,6 +19,23 @@ XCR5 IREF VCAS nr5 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.
 XCR6 IREF VCAS nr6 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCR7 IREF VCAS nr7 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCR8 IREF VCAS nr8 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* START-UP BYPASS
+* Until VCAS is up the reference cascodes are off and IREF has no other sink. It would charge VBN towards AVDD,
+* and the array would turn on at about 2.4 times full scale when VCAS arrives. Each diode carries IREF / 8 into
+* its reference copy meanwhile, which holds VBN within 65 mV of its operating point. Once the cascode lifts the
+* copy's drain, the diodes sit 0.24 to 0.35 V below threshold and carry 7 to 70 nA in all. That current still
+* flows through the copies, so VBN moves by less than 1 uV
+XSU1 IREF IREF nr1 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU2 IREF IREF nr2 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU3 IREF IREF nr3 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU4 IREF IREF nr4 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU5 IREF IREF nr5 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU6 IREF IREF nr6 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU7 IREF IREF nr7 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSU8 IREF IREF nr8 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* VBN RESISTOR
 * isolates the array's VBN bus and its decoupling from the pin, carries no DC current
 XRW IREF VBN sky130_fd_pr__res_generic_po w=2 l=2
 
@@ -26,8 +43,8 @@ XRW IREF VBN sky130_fd_pr__res_generic_po w=2 l=2
 * Two unit elements copy 2 x I_LSB into the PMOS mirror that feeds the VCAS and VBT diodes, so neither diode closes a loop
 XMK1 nk1 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMK2 nk2 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Gates on AVDD, never on VCAS. The copy must conduct before VCAS exists, or the bias keeps a state with no
-* current (VCAS at 0, VBN at AVDD). They run in triode and pass the copy's current to the mirror
+* Gates on AVDD, never on VCAS. The copy must conduct before VCAS exists, or the bias keeps a state with VCAS
+* at 0 and the array off. They run in triode and pass the copy's current to the mirror
 XCK1 pd AVDD nk1 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCK2 pd AVDD nk2 AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * W/L 40/2 needs 1.07 to 1.32 V of source-gate voltage at 2 x I_LSB, so the copy's drain keeps 0.30 V at sf,

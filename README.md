@@ -84,7 +84,7 @@ signoff/dac_array.toml also holds the drawn array to zero DRC errors (KLayout de
 | two elements with exchanged bus tracks, which LVS accepts | signoff/faults/array_swap.patch | element_placement | 2 misplaced |
 | encoder row code compared with > where >= belongs | signoff/faults/encoder_off_by_one.patch | logic_bench | 6844 failures |
 | VCAS diode 8 um wide where 0.8 um belongs | signoff/faults/cascode_bias.patch | inl | 0.57 to 0.79 LSB |
-| the copy's cascodes gated from VCAS again, which keeps the bias at zero current | signoff/faults/bias_startup.patch | startup_time | 997 us, the record's length after IREF, at every corner |
+| the copy's cascodes gated from VCAS again, which keeps VCAS at 0 and the array off | signoff/faults/bias_startup.patch | startup_time | 997 us, the record's length after IREF, at every corner |
 
 Printed for information by the same run:
 
@@ -133,7 +133,7 @@ Each ngspice run uses one thread. All of `.ci/run` took 142 CPU minutes (/usr/bi
 | mismatch | DC of bias, array, switches and loads | about 20 s | 2.1 GB | 30 samples at tt, in each of the two configurations |
 | bias | two DC points of the same core with element replicas | about 30 s | 2.25 GB | 4 corners |
 | fullscale | two DC points of the same core | about 30 s | 2.25 GB | 4 corners |
-| startup | dac_bias with the array's gate load, 1 ms from zero | 2 s | 0.2 GB | 4 corners, and 4 more under the start-up fault |
+| startup | dac_bias, the lumped array with its switches at code 1023 and the loads, 1 ms from zero | 11 s | 0.23 GB | 4 corners, and 4 more under the start-up fault |
 | crossing | one latch, one weight-16 switch with 16 elements, bias, clock buffer and loads, 32 ns | 2 to 3 s | 0.15 GB | 4 corners, and 4 more under each of the two crossing faults |
 | settle | whole circuit, 95.5 ns | 3.6 to 4.1 min | 6.5 GB | 4 corners |
 | staircase | whole circuit with the logic under d_cosim, 685.5 ns | 11.8 min (tt) | 5.34 GB | 4 corners |

@@ -112,7 +112,7 @@ The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um
 
 - Headroom. Each output swings 0.5 V below AVDD, and at 1.62 V and 85 C with the resistors at their high corner the output falls to about 1.01 V. A source, a cascode and a switch must all stay in saturation under it, so the 1 V overdrive of the reference design is out of reach. The unit source runs at gm/ID near 6 (overdrive near 0.33 V) and buys its matching with 26 um2 of area instead.
 - Segmentation. 10 bits need only four binary bits. They are cut from the 64th unary source (8, 4, 2 and 1 elements, and one dummy) instead of a separate binary array, so every LSB of current shares the array's gradient cancellation. The binary elements of source 64 are chosen so that each bit's centroid sits as close to the array centre as the positions allow.
-- Cascode bias. A plain cascode mirror would need one threshold more than the stack can give at 1.62 V. dac_bias is a wide-swing mirror whose VCAS diode adds the unit source's saturation voltage and a margin to a cascode's gate-source voltage. The diode is fed by a mirrored copy of IREF and tracks the cascode's threshold over the corners. The copy's cascodes take their gates from AVDD, because a copy gated from VCAS kept the bias at zero current after power-up.
+- Cascode bias. A plain cascode mirror would need one threshold more than the stack can give at 1.62 V. dac_bias is a wide-swing mirror whose VCAS diode adds the unit source's saturation voltage and a margin to a cascode's gate-source voltage. The diode is fed by a mirrored copy of IREF and tracks the cascode's threshold over the corners. The copy's cascodes take their gates from AVDD, because a copy gated from VCAS kept the bias at zero current after power-up. Eight start-up diodes give IREF a sink into the reference copies until VCAS is up, so VBN does not overshoot and the array turns on at its settled current (note "Power-up current").
 - Output stage. The outputs connect straight to the switch drains, with no cascode between them. At 10 MHz the charge that recharges each source's common node at every step sets HD3, and that node follows its output by 1/(1 + A) of the switch. An active cascode under each output would hold the switch drains still, but at 1.62 V and -40 C its gate would have to sit within 40 mV of AVDD, and at 85 C it would leave the switch about 30 mV. The switches are drawn at L 0.3 um instead, twice the kit's minimum, which raises 1 + A at 10.9 MHz from 9 to 22 to between 62 and 76 over the corners (note "Output stage for 10 MHz SFDR").
 
 ## What is not covered

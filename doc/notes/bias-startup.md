@@ -8,21 +8,14 @@ The copy's cascodes now take their gates from AVDD. As soon as IREF lifts VBN, t
 
 ## Start-up bench
 
-benches/startup.sp runs dac_bias with its product loads from zero (`uic`) for 1 ms:
+benches/startup.sp runs dac_bias from zero (`uic`) for 1 ms with its product loads, the array at code 1023 and the output loads:
 
 - AVDD ramps from 0 to its corner value in 1 us.
 - IREF comes out of a PMOS mirror, so it cannot pull the IREF pin above AVDD, and it arrives at 3 us.
-- VBN and VCAS carry the gate area of the 1024 unit sources and cascodes, lumped into eight stacks, on top of the block's own decoupling. VBT drives the clock receiver.
+- The 1024 unit sources and cascodes are lumped into eight stacks with their switches, on top of the block's own decoupling. VBT drives the clock receiver.
 
-An operating point with the supplies up gives the target values. The post script (benches/post/startup.py) prints the time from IREF's arrival until both VBN and VCAS stay within 1 % of them. A run that ends outside the band prints the record's length after arrival (997 us), which fails the row. The row `startup_time` is at most 100 us.
+An operating point with the supplies up gives the target values. The post script (benches/post/startup.py) prints the time from IREF's arrival until both VBN and VCAS stay within 1 % of them. A run that ends outside the band prints the record's length after arrival (997 us), which fails the row. The row `startup_time` is at most 100 us. Most of the time is VCAS approaching its final value with the time constant of its 440 pF of decoupling and the diode's transconductance.
 
-| corner | start-up (us) | VCAS (V) | VBN (V) |
-|---|---|---|---|
-| tt | 22.2 | 1.165 | 0.826 |
-| ss_cold | 22.6 | 1.161 | 0.852 |
-| ss_hot | 32.6 | 1.239 | 0.837 |
-| ff_hot | 22.3 | 1.159 | 0.803 |
+The first version of this bench put the array's drains on AVDD and showed only the time to the band. With the drains through the switches and loads, it also showed VBN overshooting to 1.41 V and the array drawing up to 2.4 times its settled current before VCAS was up. The start-up bypass in dac_bias removed that, and the note "Power-up current" gives the start-up times, currents and voltages per corner and at the crossings, 29.7 to 42.3 us in all.
 
-Schematic, run build/run_startup_locked, about 2 s of CPU and 0.2 GB per corner. The crossings in doc/crossings.md give 20.2 to 32.8 us. VBN is in its band about 8 us after IREF arrives. The rest is VCAS approaching its final value with the time constant of its 440 pF of decoupling and the diode's transconductance, about 6 us.
-
-With the planted fault signoff/faults/bias_startup.patch (the copy's cascodes back on VCAS), the same bench prints 997 us at tt, ss_cold, ss_hot and ff_hot, with VCAS at 14 to 18 mV and VBN at AVDD at the end of the run (run build/scratch/faultcopy/build/run_fault, on a patched copy of the tree).
+With the planted fault signoff/faults/bias_startup.patch (the copy's cascodes back on VCAS), the same bench prints 997 us at every locked corner. VCAS stays near 0 and the array stays off, while the bypass holds VBN near its operating point (same note).
