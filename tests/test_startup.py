@@ -183,9 +183,20 @@ def test_output_during_the_supply_ramp_is_ignored(tmp_path):
 
 # REFUSED RUNS
 
-@pytest.mark.parametrize("column", ["i(vavdd)", "v(outp)"])
-def test_missing_current_or_output_fails(tmp_path, column):
+@pytest.mark.parametrize("column", ["i(vavdd)", "v(outp)", "v(vbn)", "v(vcas)"])
+def test_missing_column_fails(tmp_path, column):
     assert_fails(run_post(steady_run(tmp_path, drop=(column,))))
+
+
+@pytest.mark.parametrize("text", ["nan", "1.2e-3mA"])
+def test_garbled_current_fails(tmp_path, text):
+    folder = steady_run(tmp_path)
+    lines = (folder / "startup.dat").read_text().splitlines()
+    fields = lines[5000].split()
+    fields[-1] = text
+    lines[5000] = " ".join(fields)
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+    assert_fails(run_post(folder))
 
 
 def test_current_of_the_wrong_sign_fails(tmp_path):
