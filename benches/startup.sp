@@ -22,7 +22,8 @@ XBIAS IREF VBN VCAS VBT AVDD 0 dac_bias
 * The 1024 unit sources and cascodes, lumped into eight stacks of 128 units with the same total gate area,
 * drain into lumped dac_switch pairs at 1 um per LSB and L 0.3 um. The latch drivers run from AVDD, so at
 * code 1023 every GP follows AVDD and every GN sits at AVSS, and the whole current, the dummy's unit
-* included (0.1 %), comes from AVDD through the OUTP load. A stack must stay under the models' 1000 um
+* included (0.1 %), comes from AVDD through the OUTP load. A stack must stay under the models' 1000 um of width
+
 * Unit element and cascode, as in dac_array
 .param unit_w=5 unit_l=5.2 cascode_w=5 cascode_l=0.5
 .param stack=128
