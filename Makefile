@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: levers cosim-compare all build main array layout layout-plot logic cosim top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
+.PHONY: array-trade levers cosim-compare all build main array layout layout-plot logic cosim top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
 
 all: build main
 
@@ -89,6 +89,14 @@ crossings: build
 	  $$table --spec build/crossings_iref/spec --corners $(IREF_CROSSINGS) --figures $(CROSSING_FIGURES),bias.iref_ua; \
 	} > build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; exit $$status
+
+# ARRAY TRADE OUTSIDE CI
+# The model bench on every trial of scripts/array_trials.json at the four corners and at ss_hot with IREF 10 %
+# high. Each trial takes about 6 minutes with three runs at once, each run peaking near 2.6 GB
+TRADE_DIR := build/trade
+
+array-trade: layout top
+	$(PYTHON) scripts/array_trade.py all --trials scripts/array_trials.json --map build/array/dac_array.map --out $(TRADE_DIR) -j 3
 
 # TONE OUTSIDE CI
 # The tone row runs at tt in CI. Each of these runs takes about 25 CPU minutes and 6.5 GB

@@ -23,6 +23,7 @@ FIRST_BINARY_BUS = UNARY_COUNT
 DUMMY_BUS = UNARY_COUNT + 4
 CODE_COUNT = 1024
 ELEMENT_COUNT = 1024
+HALF_COLUMNS = 16
 
 
 class LinearityError(Exception):
@@ -151,10 +152,13 @@ def harmonic_dbc(samples, cycles, order):
 
 # ELEMENT GEOMETRY
 
-def element_centres(rows, columns):
-    """Element centres in um from the drawn pitch, about their mean."""
-    x = (np.asarray(columns, dtype=float) - 1.0) * PITCH_X_UM
-    y = (np.asarray(rows, dtype=float) - 1.0) * PITCH_Y_UM
+def element_centres(rows, columns, pitch=None):
+    """Element centres in um about their mean, from the drawn pitch or from a
+    trial's (x pitch, y pitch, width of a channel between columns 16 and 17)."""
+    pitch_x, pitch_y, channel = (PITCH_X_UM, PITCH_Y_UM, 0.0) if pitch is None else pitch
+    columns = np.asarray(columns, dtype=float)
+    x = (columns - 1.0) * pitch_x + np.where(columns > HALF_COLUMNS, channel, 0.0)
+    y = (np.asarray(rows, dtype=float) - 1.0) * pitch_y
     return x - x.mean(), y - y.mean()
 
 

@@ -64,6 +64,21 @@ def number(value, where):
     return float(value)
 
 
+def read_pitch(text):
+    """X pitch, Y pitch and channel width in um from "X,Y" or "X,Y,CHANNEL"."""
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise ModelError(f"pitch {text!r} is not X,Y or X,Y,CHANNEL in um") from None
+    if len(values) not in (2, 3):
+        raise ModelError(f"pitch {text!r} is not X,Y or X,Y,CHANNEL in um")
+    if len(values) == 2:
+        values.append(0.0)
+    if not all(math.isfinite(value) for value in values) or min(values[:2]) <= 0.0 or values[2] < 0.0:
+        raise ModelError(f"pitch {text!r} needs positive pitches and a channel of zero or more")
+    return tuple(values)
+
+
 def read_params(path):
     path = Path(path)
     try:
@@ -254,11 +269,11 @@ def read_element_pattern(path, rows, columns):
 # SEEDS
 
 class Array:
-    def __init__(self, rows, columns, buses):
+    def __init__(self, rows, columns, buses, pitch=None):
         self.rows = rows
         self.columns = columns
         self.buses = buses
-        self.x, self.y = linearity.element_centres(rows, columns)
+        self.x, self.y = linearity.element_centres(rows, columns, pitch)
         self.row_major = linearity.row_major_buses(rows, columns)
         # One element line each, with the two error fields left to fill
         self.element_format = "".join(f"{row} {column} {BUS_NAMES[bus]} %.10e %.10e\n"
@@ -517,9 +532,9 @@ def record(records, kind, key):
         raise ModelError(f"the model run has no {kind} record {key}") from None
 
 
-def run(params_path, work, map_path, pattern_path, record_codes=None):
+def run(params_path, work, map_path, pattern_path, record_codes=None, pitch=None):
     params = read_params(params_path)
-    array = Array(*read_map(map_path))
+    array = Array(*read_map(map_path), pitch=pitch)
     pattern = read_element_pattern(pattern_path, array.rows, array.columns)
     tone_record = formula_record() if record_codes is None else read_record(record_codes)
     work.mkdir(parents=True, exist_ok=True)
@@ -653,10 +668,13 @@ def main(argv=None):
     parser.add_argument("--element-pattern", required=True,
                         help="current of every element from the extracted layout (CSV row,col,source_mv,current_ratio)")
     parser.add_argument("--tone-codes", help="code file of the tone record (default: its formula)")
+    parser.add_argument("--pitch", help="trial element pitch X,Y in um, and optionally the width of a channel "
+                                        "between columns 16 and 17 (default: the drawn pitch)")
     args = parser.parse_args(argv)
     try:
+        pitch = None if args.pitch is None else read_pitch(args.pitch)
         figures = run(Path(args.params), Path(args.work).resolve(), Path(args.map), Path(args.element_pattern),
-                      None if args.tone_codes is None else Path(args.tone_codes))
+                      None if args.tone_codes is None else Path(args.tone_codes), pitch)
     except (ModelError, LinearityError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         return 1

@@ -88,7 +88,7 @@ def lines_of_core():
 
 def lines_of_model_core():
     out = ["* Core of the model bench, written by scripts/gen_top.py", ""]
-    out += bias_and_array_lines()
+    out += bias_and_array_lines(iref_lines=(".param iref=78.2u", "IREF AVDD IREF {iref}"))
     out.append("CREF AVDD IREF 1p")
 
     out += ["", "* SWITCHES"]

@@ -91,6 +91,21 @@ FOLLOW_ZERO = 1 / 13.0
 FOLLOW_MID = 1 / 14.0
 
 
+# Least margins at 0 and 1023: source 0.30 and 0.17 V (S32), cascode 0.12 and 0.09 V (S63), switch 0.25 and 0.15 V (S1)
+MARGINS = {("source", 0): {"s32": 0.30}, ("source", 1023): {"s32": 0.17},
+           ("cascode", 0): {"s63": 0.12}, ("cascode", 1023): {"s63": 0.09},
+           ("switch", 0): {"s1": 0.25}, ("switch", 1023): {"s1": 0.15}}
+
+
+def margin_lines(code):
+    lines = []
+    for bus in model_bench.HEADROOM_BUSES:
+        for group in model_bench.HEADROOM_GROUPS:
+            value = MARGINS[(group, code)].get(bus.lower(), 0.4)
+            lines.append(f"margin_{group}_{code}_{bus.lower()} = {value:.4f}")
+    return lines
+
+
 def staircase_log(elements, drop=None, extra=""):
     lines = ["outn_zero = 1.29"]
     for bus, names in elements.items():
@@ -98,12 +113,14 @@ def staircase_log(elements, drop=None, extra=""):
             lines.append(f"element {bus} {name}")
             lines.append(f"{model_bench.current_vector(name)} = 9.8e-06")
     lines += ["load_n = 50.2", "admittance_n = 4.0e-07"]
+    lines += margin_lines(0)
     # 8 fF a element and 0.2 pF of wiring a bus, followed by 1 / 13 at code 0
     lines.append(f"steered_cap = {(1023 * 8e-15 + 67 * 0.2e-12) / 13.0:.8e}")
     lines += [f"follow_0_{bus.lower()} = {FOLLOW_ZERO:.8e}" for bus in model_bench.COMMON_BUSES]
     for code in model_bench.swept_codes():
         lines += [f"code {code}", f"stair = {stair(code):.6f}"]
     lines.append("load_p = 49.8")
+    lines += margin_lines(1023)
     lines += [f"follow_512_{bus.lower()} = {FOLLOW_MID:.8e}" for bus in model_bench.COMMON_BUSES]
     lines.append("end of staircase")
     if drop:
@@ -129,6 +146,23 @@ def test_staircase_log_known_values(elements):
     assert result["admittance_n_s"] == pytest.approx(4.0e-7)
     assert result["steered_cap_f"] == pytest.approx((1023 * 8e-15 + 67 * 0.2e-12) / 13.0)
     assert result["follow_mid"]["B2"] == pytest.approx(FOLLOW_MID)
+    assert result["margins_v"] == pytest.approx({"source_margin_0_v": 0.30, "source_margin_1023_v": 0.17,
+                                                 "cascode_margin_0_v": 0.12, "cascode_margin_1023_v": 0.09,
+                                                 "switch_margin_0_v": 0.25, "switch_margin_1023_v": 0.15})
+
+
+def test_least_margin_is_the_lowest_in_either_order(elements):
+    text = staircase_log(elements)
+    for low, high in (("s1", "s63"), ("s63", "s1")):
+        changed = text.replace(f"margin_source_1023_{low} = 0.4000", f"margin_source_1023_{low} = 0.0500")
+        changed = changed.replace(f"margin_source_1023_{high} = 0.4000", f"margin_source_1023_{high} = 0.0800")
+        result = model_bench.parse_staircase_log(changed, elements)
+        assert result["margins_v"]["source_margin_1023_v"] == pytest.approx(0.05)
+
+
+def test_staircase_log_missing_margin_fails(elements):
+    with pytest.raises(BenchError, match="margin_cascode_1023_s33"):
+        model_bench.parse_staircase_log(staircase_log(elements, drop="margin_cascode_1023_s33 "), elements)
 
 
 def gate_levels(index, vdd=1.8):
@@ -165,7 +199,8 @@ def test_gate_drives_steer_each_swept_code():
 
 
 def test_staircase_deck_reads_the_sweep_in_its_order(elements):
-    deck = model_bench.staircase_deck(Path("header.spice"), Path("cells.spice"), elements, 1.8).splitlines()
+    checked = model_bench.headroom_devices(netlist(element_lines()), elements)
+    deck = model_bench.staircase_deck(Path("header.spice"), Path("cells.spice"), elements, 1.8, checked).splitlines()
     codes = model_bench.swept_codes()
     assert "dc vindex 0 127 1" in deck
     reads = [line for line in deck if line.startswith(("echo code", "let stair ="))]
@@ -179,6 +214,19 @@ def test_staircase_deck_reads_the_sweep_in_its_order(elements):
     assert deck.index("alter vindex dc = 64") < deck.index("let follow_512_s1 = real(v(s1) / v(outp))")
     saved = next(line for line in deck if line.startswith("save "))
     assert "v(b0)" in saved.split() and "i(vmp)" in saved.split()
+    # margins at code 0 after the operating point, at 1023 after the sweep, on the conducting switch
+    assert deck.index("print margin_switch_0_s1") < deck.index("dc vindex 0 127 1") < deck.index("print margin_switch_1023_s1")
+    assert "let margin_switch_1023_s63 = @m.xsw63.xmp.msky130_fd_pr__nfet_01v8[vds] - " \
+           "@m.xsw63.xmp.msky130_fd_pr__nfet_01v8[vdsat]" in deck
+    assert any(line.startswith("let margin_switch_0_s33 = @m.xsw33.xmn.") for line in deck)
+
+
+def test_headroom_devices_pair_each_source_with_its_cascode(elements):
+    checked = model_bench.headroom_devices(netlist(element_lines()), elements)
+    # element_lines gives bus S1 sources X0..X15 with cascodes X5000..X5015, S32 starts at X496
+    assert checked[0] == ("S1", "X0", "X5000")
+    assert checked[1] == ("S32", "X496", "X5496")
+    assert [bus for bus, _, _ in checked] == list(model_bench.HEADROOM_BUSES)
 
 
 def test_staircase_log_missing_common_node_fails(elements):
@@ -348,3 +396,153 @@ def test_supply_outside_the_range_fails(tmp_path, monkeypatch):
         model_bench.supply_voltage()
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     assert math.isclose(model_bench.supply_voltage(), 1.62)
+
+
+# TRADE-STUDY TRIALS
+
+def bias_lines():
+    device = "sky130_fd_pr__nfet_01v8"
+    lines = [".subckt dac_bias IREF VBN VCAS VBT AVDD AVSS"]
+    for index in range(1, 9):
+        lines.append(f"XMR{index} nr{index} VBN AVSS AVSS {device} w=5 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58")
+        lines.append(f"XCR{index} IREF VCAS nr{index} AVSS {device} w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58")
+    for index in (1, 2):
+        lines.append(f"XMK{index} nk{index} VBN AVSS AVSS {device} w=5 l=5.2 ad=1.45 as=1.45 pd=10.58 ps=10.58")
+        lines.append(f"XCK{index} pd AVDD nk{index} AVSS {device} w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58")
+    lines.append(f"XDN1 AVSS VBN AVSS AVSS {device} w=20 l=20 ad=5.8 as=5.8 pd=41.58 ps=41.58")
+    lines.append(f"XVC VCAS VCAS AVSS AVSS {device} w=0.8 l=1.5 ad=0.232 as=0.232 pd=2.18 ps=2.18")
+    return "\n".join(lines + [".ends dac_bias"]) + "\n"
+
+
+def flat_element_lines():
+    device = "sky130_fd_pr__nfet_01v8"
+    lines = []
+    for index, bus in enumerate(bus for bus, count in model_bench.BUS_ELEMENTS.items() for _ in range(count)):
+        lines.append(f"X{index} n{index} VBN AVSS AVSS {device} ad=1.25 pd=5.5 as=4.5 ps=11.8 w=5 l=5.2")
+        lines.append(f"X{index + 5000} {bus} VCAS n{index} AVSS {device} ad=4.5 pd=11.8 as=1.25 ps=5.5 w=5 l=0.5")
+    return lines
+
+
+SWITCH = """.subckt dac_switch COM OUTP OUTN GP GN AVSS w=16
+XMP OUTP GP COM AVSS sky130_fd_pr__nfet_01v8 w={w} l=0.3 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XMN OUTN GN COM AVSS sky130_fd_pr__nfet_01v8 w={w} l=0.3 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XPP AVSS GP AVSS AVSS sky130_fd_pr__nfet_01v8 w={17-w} l=0.3 ad={0.29*(17-w)} as={0.29*(17-w)} pd={2*(17-w)+0.58} ps={2*(17-w)+0.58}
+XPN AVSS GN AVSS AVSS sky130_fd_pr__nfet_01v8 w={17-w} l=0.3 ad={0.29*(17-w)} as={0.29*(17-w)} pd={2*(17-w)+0.58} ps={2*(17-w)+0.58}
+.ends dac_switch
+"""
+
+
+def trial_text():
+    return netlist(flat_element_lines()) + bias_lines() + SWITCH
+
+
+def device_fields(text, name):
+    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+    return dict(field.split("=", 1) for field in line.split()[6:])
+
+
+def test_trial_unit_resizes_array_and_reference_copies():
+    text = model_bench.trial_netlist(trial_text(), 10.0, 10.4)
+    assert text == model_bench.trial_netlist(trial_text(), 10.0, 10.4, None)
+    source = device_fields(text, "X7")
+    assert (float(source["w"]), float(source["l"])) == (10.0, 10.4)
+    assert float(source["as"]) == pytest.approx(9.0) and float(source["pd"]) == pytest.approx(11.0)
+    cascode = device_fields(text, "X5007")
+    assert (float(cascode["w"]), float(cascode["l"])) == (10.0, 0.5)
+    assert device_fields(text, "XMR8")["l"] == "10.4" and device_fields(text, "XMK2")["w"] == "10"
+    assert device_fields(text, "XCK1")["l"] == "0.5" and device_fields(text, "XCR3")["w"] == "10"
+    # the decoupling and the VCAS diode are not copies of the unit
+    assert device_fields(text, "XDN1")["w"] == "20" and device_fields(text, "XVC")["w"] == "0.8"
+    assert model_bench.array_elements(text) == model_bench.array_elements(trial_text())
+
+
+def test_trial_unit_with_a_copy_missing_fails():
+    text = trial_text().replace("XMK2 ", "XMQ2 ")
+    with pytest.raises(BenchError, match="expected 1034"):
+        model_bench.trial_netlist(text, 10.0, 10.4)
+
+
+def test_trial_unit_on_a_continued_device_line_fails():
+    text = trial_text().replace("XMR1 nr1 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2 ad=1.45",
+                                "XMR1 nr1 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=5.2\n+ ad=1.45")
+    with pytest.raises(BenchError, match="continued"):
+        model_bench.trial_netlist(text, 10.0, 10.4)
+
+
+def test_trial_unit_with_its_own_cascode_width():
+    assert model_bench.trial_unit("8.37,8.7") == (8.37, 8.7, None)
+    assert model_bench.trial_unit("8.37,8.7,5") == (8.37, 8.7, 5.0)
+    text = model_bench.trial_netlist(trial_text(), 8.37, 8.7, 5.0)
+    assert device_fields(text, "X5007")["w"] == "5" and device_fields(text, "XCR2")["w"] == "5"
+    assert device_fields(text, "X7")["w"] == "8.37" and device_fields(text, "XMK1")["w"] == "8.37"
+
+
+@pytest.mark.parametrize("text", ["10", "10,x", "0.2,5", "10,200", "10,10,0.1", "10,10,5,5"])
+def test_garbled_or_unbuildable_trial_unit_fails(text):
+    with pytest.raises(BenchError):
+        model_bench.trial_unit(text)
+
+
+def test_longer_switch_keeps_w_over_l_and_the_pad():
+    text = model_bench.longer_switch(trial_text(), 0.5)
+    pair = device_fields(text, "XMP")
+    assert pair["l"] == "0.5" and pair["w"] == "{(w*1.66667)}"
+    pad = device_fields(text, "XPN")
+    assert pad["w"] == "{(17*1.66667)-(w*1.66667)}"
+    # the array and the bias are left as they are
+    assert device_fields(text, "X7")["l"] == "5.2" and device_fields(text, "XMR1")["l"] == "5.2"
+    w = 16.0
+    assert eval(pair["w"].strip("{}")) / 0.5 == pytest.approx(16.0 / 0.3, rel=1e-5)
+    assert eval(pad["w"].strip("{}")) + eval(pair["w"].strip("{}")) == pytest.approx(17.0 * 0.5 / 0.3, rel=1e-5)
+
+
+def test_longer_switch_of_another_length_fails():
+    with pytest.raises(BenchError, match="not at L 0.3"):
+        model_bench.longer_switch(trial_text().replace("l=0.3", "l=0.15"), 0.5)
+    with pytest.raises(BenchError, match="expected its pair"):
+        model_bench.longer_switch(netlist(flat_element_lines()), 0.5)
+
+
+@pytest.mark.parametrize("text", ["x", "0.1", "3"])
+def test_garbled_switch_length_fails(text):
+    with pytest.raises(BenchError):
+        model_bench.switch_length(text)
+
+
+def test_reference_current_of_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IREF", raising=False)
+    assert model_bench.reference_line() == []
+    monkeypatch.setenv("SIGNOFF_IREF", "8.602e-05")
+    assert model_bench.reference_line() == [".param iref=8.602e-05"]
+    for value in ("86 uA", "8.602e-3"):
+        monkeypatch.setenv("SIGNOFF_IREF", value)
+        with pytest.raises(BenchError):
+            model_bench.reference_line()
+
+
+def test_reference_current_follows_the_core(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IREF", "8.602e-05")
+    elements = model_bench.array_elements(netlist(element_lines()))
+    checked = model_bench.headroom_devices(netlist(element_lines()), elements)
+    deck = model_bench.staircase_deck(Path("header.spice"), Path("cells.spice"), elements, 1.62, checked).splitlines()
+    core = next(index for index, line in enumerate(deck) if line.endswith("core.inc"))
+    assert deck[core + 1] == ".param iref=8.602e-05"
+    core_text = (ROOT / "benches" / "model" / "core.inc").read_text()
+    assert "IREF AVDD IREF {iref}" in core_text
+
+
+def test_bus_scale_scales_the_wiring_only(elements):
+    dc = model_bench.parse_staircase_log(staircase_log(elements), elements)
+    to_others, to_buses = wiring(0.2e-12, 0.05e-12)
+    nodes, element = model_bench.common_nodes(dc, to_others, to_buses, bus_scale=2.0)
+    # the element's part is taken at the extracted wiring, then the wiring is doubled
+    assert element == pytest.approx(8e-15, rel=1e-6)
+    assert nodes["S1"]["ccom_pf"] == pytest.approx(2 * 0.25 + 16 * 0.008, rel=1e-6)
+    assert nodes["S1"]["coupling_pf"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_trial_options_checked_before_any_simulation(tmp_path, capsys):
+    pattern = ROOT / "tests" / "cases" / "element_pattern_ramp.csv"
+    for option in (["--trial-unit", "5"], ["--bus-scale", "0"], ["--pitch", "7,-1"], ["--switch-length", "9"]):
+        assert model_bench.main(["--work", str(tmp_path), "--element-pattern", str(pattern)] + option) == 1
+        assert capsys.readouterr().err.startswith("model bench:")

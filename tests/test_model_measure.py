@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import linearity  # noqa: E402
 from linearity import LinearityError  # noqa: E402
+import run_model  # noqa: E402
 
 CODES = np.arange(1024)
 LSB_V = 0.98e-3
@@ -187,6 +188,28 @@ def test_gradient_terms_share_their_largest_deviation():
     # columns 7 um apart, rows 20.5 um apart
     assert x[1] - x[0] == pytest.approx(7.0)
     assert y[32] - y[0] == pytest.approx(20.5)
+
+
+def test_trial_pitch_and_trunk_channel_move_the_centres():
+    rows, columns = grid()
+    x, y = linearity.element_centres(rows, columns, (13.7, 22.6, 64.2))
+    assert x[1] - x[0] == pytest.approx(13.7)
+    assert y[32] - y[0] == pytest.approx(22.6)
+    # the channel lies between columns 16 and 17 only
+    assert x[16] - x[15] == pytest.approx(13.7 + 64.2)
+    assert x[31] - x[16] == pytest.approx(15 * 13.7)
+    assert abs(x.mean()) < 1e-9 and abs(y.mean()) < 1e-9
+
+
+@pytest.mark.parametrize("text, pitch", [("7,20.5", (7.0, 20.5, 0.0)), ("13.7,22.6,64.2", (13.7, 22.6, 64.2))])
+def test_pitch_from_its_text(text, pitch):
+    assert run_model.read_pitch(text) == pytest.approx(pitch)
+
+
+@pytest.mark.parametrize("text", ["7", "7,x", "7,20.5,1,2", "0,20.5", "7,20.5,-1", "7,nan"])
+def test_garbled_pitch_fails(text):
+    with pytest.raises(run_model.ModelError):
+        run_model.read_pitch(text)
 
 
 def test_sequential_order_follows_the_gradient_axis():

@@ -153,6 +153,175 @@ def bus_capacitance(netlist_text):
     return to_others, to_buses
 
 
+# TRIAL UNIT
+# Reference copies of dac_bias that equal the unit element, and their cascodes
+BIAS_UNIT_SOURCES = ("XMR", "XMK")
+BIAS_UNIT_CASCODES = ("XCR", "XCK")
+PARAMETER = re.compile(r"^(w|l|ad|as|pd|ps)=(\S+)$", re.IGNORECASE)
+
+
+def resized_device(fields, width, length=None):
+    """A device line with a new width, and length when given. Junction areas
+    and perimeters scale with the width, which is close enough for a trial."""
+    old_width = None
+    for field in fields:
+        match = PARAMETER.match(field)
+        if match and match.group(1).lower() == "w":
+            old_width = spice_value(match.group(2))
+    if not old_width:
+        raise BenchError(f"no width on the device line: {' '.join(fields)}")
+    ratio = width / old_width
+    out = []
+    for field in fields:
+        match = PARAMETER.match(field)
+        if not match:
+            out.append(field)
+            continue
+        name, value = match.group(1).lower(), spice_value(match.group(2))
+        if value is None:
+            raise BenchError(f"unparsed parameter {field} on: {' '.join(fields)}")
+        if name == "w":
+            value = width
+        elif name == "l":
+            value = value if length is None else length
+        else:
+            value *= ratio
+        out.append(f"{match.group(1)}={value:.6g}")
+    return " ".join(out)
+
+
+def trial_netlist(netlist_text, width, length, cascode_width=None):
+    """The netlist with every unit source at W x L and every unit cascode at W
+    (or its own width), in dac_array and in dac_bias's reference copies alike."""
+    out = []
+    subckt = None
+    sources = cascodes = 0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1:
+            subckt = fields[1]
+        elif keyword == ".ends":
+            subckt = None
+        elif fields and DEVICE in fields and fields[0].upper().startswith("X"):
+            if fields.index(DEVICE) != 5:
+                raise BenchError(f"unparsed device line: {line}")
+            name, gate = fields[0].upper(), fields[2]
+            if subckt == "dac_array" and gate == "VBN" or subckt == "dac_bias" and name.startswith(BIAS_UNIT_SOURCES):
+                line = resized_device(fields, width, length)
+                sources += 1
+            elif subckt == "dac_array" and gate == "VCAS" or subckt == "dac_bias" and name.startswith(BIAS_UNIT_CASCODES):
+                line = resized_device(fields, width if cascode_width is None else cascode_width)
+                cascodes += 1
+        if line.lstrip().startswith("+") and out and out[-1].split() and DEVICE in out[-1].split():
+            raise BenchError("a continued device line cannot be resized")
+        out.append(line)
+    expected = 1024 + 10
+    if sources != expected or cascodes != expected:
+        raise BenchError(f"resized {sources} unit sources and {cascodes} cascodes, expected {expected} of each")
+    return "\n".join(out) + "\n"
+
+
+SWITCH_LENGTH = 0.3          # um, dac_switch as drawn
+BRACED = re.compile(r"\{([^}]*)\}")
+
+
+def longer_switch(netlist_text, length):
+    """The netlist with dac_switch at another length and the same W/L. Each
+    width expression of the pair and of the gate pad, and the pad's 17 um,
+    scale with the length, so the latch still sees equal gate loads."""
+    ratio = length / SWITCH_LENGTH
+
+    def scaled(match):
+        body = re.sub(r"\b17\b", f"(17*{ratio:.6g})", match.group(1))
+        return "{" + re.sub(r"\bw\b", f"(w*{ratio:.6g})", body) + "}"
+
+    out = []
+    inside = False
+    devices = 0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1:
+            inside = fields[1] == "dac_switch"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and fields and DEVICE in fields:
+            if f"l={SWITCH_LENGTH:g}" not in fields:
+                raise BenchError(f"a switch device is not at L {SWITCH_LENGTH:g} um: {line}")
+            fields = [f"l={length:g}" if field == f"l={SWITCH_LENGTH:g}" else BRACED.sub(scaled, field)
+                      for field in fields]
+            line = " ".join(fields)
+            devices += 1
+        out.append(line)
+    if devices != 4:
+        raise BenchError(f"resized {devices} devices of dac_switch, expected its pair and two gate pads")
+    return "\n".join(out) + "\n"
+
+
+# HEADROOM
+# One element of each of these buses, and the conducting switch of each, as the bias bench checks them
+HEADROOM_BUSES = ("S1", "S32", "S33", "S63")
+HEADROOM_GROUPS = ("source", "cascode", "switch")
+
+
+def headroom_devices(netlist_text, elements):
+    """Unit source and cascode of the first element of each checked bus in dac_array."""
+    cascodes = {}
+    inside = False
+    for line in logical_lines(netlist_text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and DEVICE in fields and fields[2] == "VCAS":
+            cascodes[fields[3]] = fields[0]
+    sources = {}
+    inside = False
+    for line in logical_lines(netlist_text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and DEVICE in fields and fields[2] == "VBN":
+            sources[fields[0]] = fields[1]
+    checked = []
+    for bus in HEADROOM_BUSES:
+        source = elements[bus][0]
+        cascode = cascodes.get(sources.get(source))
+        if cascode is None:
+            raise BenchError(f"no cascode found for {source} of {bus}")
+        checked.append((bus, source, cascode))
+    return checked
+
+
+def margin_vector(device):
+    return (f"@m.{device}.m{DEVICE}[vds] - @m.{device}.m{DEVICE}[vdsat]")
+
+
+def headroom_lines(checked, code):
+    """Vds - Vdsat of the checked sources, cascodes and conducting switches at code 0 or 1023."""
+    side = "xmp" if code == 1023 else "xmn"
+    out = []
+    for bus, source, cascode in checked:
+        devices = {"source": f"xarray.{source.lower()}", "cascode": f"xarray.{cascode.lower()}",
+                   "switch": f"xsw{bus[1:]}.{side}"}
+        for group, device in devices.items():
+            name = f"margin_{group}_{code}_{bus.lower()}"
+            out += [f"let {name} = {margin_vector(device)}", f"print {name}"]
+    return out
+
+
+def least_margins(named):
+    """Least margin of each group at both codes, from the printed margins."""
+    return {f"{group}_margin_{code}_v": min(named(f"margin_{group}_{code}_{bus.lower()}") for bus in HEADROOM_BUSES)
+            for group in HEADROOM_GROUPS for code in (0, 1023)}
+
+
 # DECKS
 
 def spiceinit():
@@ -186,13 +355,24 @@ def swept_codes():
     return [0] + staircase_codes()
 
 
-def staircase_deck(header, netlist, elements, vdd):
+def reference_line():
+    """IREF of the corner. The core sets the nominal 78.2 uA after the header, so a corner's own value is set again."""
+    value = os.environ.get("SIGNOFF_IREF")
+    if value is None:
+        return []
+    if spice_value(value) is None or not 10e-6 < spice_value(value) < 200e-6:
+        raise BenchError(f"SIGNOFF_IREF of {value!r} is not a reference current")
+    return [f".param iref={value}"]
+
+
+def staircase_deck(header, netlist, elements, vdd, checked):
     out = ["miygradientdac model bench, DC staircase with the kit's mismatch", f".include {header}"]
     out.append("* the kit's mismatch is switched on here, whatever the corner's header says")
     out.append(".param MC_MM_SWITCH=1")
     out.append(f".option seed={MISMATCH_SEED}")
     out.append(f".include {netlist}")
     out.append(f".include {ROOT / 'benches/model/core.inc'}")
+    out += reference_line()
     out.append(f".include {ROOT / 'benches/model/staircase_gates.inc'}")
     out.append("* KLU reorders the 15,000 equations of the extracted array in milliseconds where Sparse takes seconds")
     out.append(".option klu")
@@ -211,6 +391,7 @@ def staircase_deck(header, netlist, elements, vdd):
             out.append(f"echo element {bus} {name}")
             out.append(f"print {current_vector(name)}")
     out += ["let load_n = (v(loadvdd) - v(outn)) / i(vmn)", "print load_n"]
+    out += headroom_lines(checked, 0)
 
     out += ["", "* OUTPUT ADMITTANCE OF 1023 ELEMENTS ON OUTN"]
     out += ["ac lin 1 1 1", "let admittance_n = real(i(vmn)) / real(v(outn))", "print admittance_n"]
@@ -224,6 +405,8 @@ def staircase_deck(header, netlist, elements, vdd):
     for index, code in enumerate(codes):
         out += [f"echo code {code}", f"let stair = stairs[{index}]", "print stair"]
     out += [f"let load_p = (v(loadvdd)[{last}] - v(outp)[{last}]) / i(vmp)[{last}]", "print load_p"]
+    out.append("* The devices hold the sweep's last point, code 1023")
+    out += headroom_lines(checked, 1023)
 
     out += ["", "* COMMON NODES AT MID-SCALE", f"alter vindex dc = {codes.index(COMMON_CODE)}"]
     out += common_node_lines(COMMON_CODE)
@@ -251,6 +434,7 @@ def step_deck(header, netlist, driver):
     out.append(f".include {netlist}")
     out.append(f".include {driver}")
     out.append(f".include {ROOT / 'benches/model/core.inc'}")
+    out += reference_line()
     out.append(f".include {ROOT / 'benches/model/step_gates.inc'}")
     out.append(".option klu")
     out.append(f".include {ROOT / 'benches/model/step.inc'}")
@@ -309,6 +493,7 @@ def parse_staircase_log(text, elements):
         "steered_cap_f": named("steered_cap"),
         "follow_zero": {bus: named(f"follow_0_{bus.lower()}") for bus in COMMON_BUSES},
         "follow_mid": {bus: named(f"follow_{COMMON_CODE}_{bus.lower()}") for bus in COMMON_BUSES},
+        "margins_v": least_margins(named),
     }
 
 
@@ -318,14 +503,16 @@ def steered_to_outp(bus, code):
     return (code >> int(bus[1:])) & 1 == 1
 
 
-def common_nodes(dc, to_others, to_buses):
+def common_nodes(dc, to_others, to_buses, bus_scale=1.0):
     """C_com and 1 + A of each source.
 
     At code 0 every source feeds OUTN, whose drains then draw the sum of
     C_com / (1 + A) more than the idle drains on OUTP. Of each C_com the bus
     wiring comes from extraction, and the rest (cascode drains and the switch
     pair) is shared out by weight, one equal part per element. 1 + A is taken
-    at mid-scale, where the outputs sit at the tone's mean level."""
+    at mid-scale, where the outputs sit at the tone's mean level. bus_scale
+    stands the extracted bus wiring in for a trial outline's, after the
+    element's part has been taken from the simulated one."""
     weights = {bus: BUS_ELEMENTS[bus] for bus in COMMON_BUSES}
     for name, follows in (("code 0", dc["follow_zero"]), (f"code {COMMON_CODE}", dc["follow_mid"])):
         for bus, follow in follows.items():
@@ -340,11 +527,11 @@ def common_nodes(dc, to_others, to_buses):
                          f"alone ({wiring:.4g} F)")
     nodes = {}
     for bus in COMMON_BUSES:
-        own = to_others[bus] + weights[bus] * element
+        own = to_others[bus] * bus_scale + weights[bus] * element
         nodes[bus] = {
-            "ccom_pf": (own + to_buses[bus]) * 1e12,
+            "ccom_pf": (own + to_buses[bus] * bus_scale) * 1e12,
             "ccom_own_pf": own * 1e12,
-            "coupling_pf": to_buses[bus] * 1e12,
+            "coupling_pf": to_buses[bus] * bus_scale * 1e12,
             "switch_gain": 1.0 / dc["follow_mid"][bus],
         }
     return nodes, element
@@ -437,13 +624,20 @@ def supply_voltage():
     return vdd
 
 
-def transistor_parameters(work, header, netlist, vdd):
+def transistor_parameters(work, header, netlist, vdd, unit=None, bus_scale=1.0, switch_length=None):
     netlist_text = netlist.read_text()
     elements = array_elements(netlist_text)
+    checked = headroom_devices(netlist_text, elements)
     to_others, to_buses = bus_capacitance(netlist_text)
+    if unit is not None or switch_length is not None:
+        trial_text = netlist_text if unit is None else trial_netlist(netlist_text, *unit)
+        if switch_length is not None:
+            trial_text = longer_switch(trial_text, switch_length)
+        netlist = work / "trial_netlist.spice"
+        netlist.write_text(trial_text)
 
     staircase_path = work / "model_staircase.sp"
-    staircase_path.write_text(staircase_deck(header, netlist, elements, vdd))
+    staircase_path.write_text(staircase_deck(header, netlist, elements, vdd, checked))
     dc = parse_staircase_log(run_ngspice(staircase_path, work / "model_staircase.log"), elements)
 
     step_path = work / "model_step.sp"
@@ -453,7 +647,7 @@ def transistor_parameters(work, header, netlist, vdd):
     run_ngspice(step_path, work / "model_step.log")
     steps = step_parameters(measure.read_waveforms(work / "step.dat"))
 
-    nodes, element = common_nodes(dc, to_others, to_buses)
+    nodes, element = common_nodes(dc, to_others, to_buses, bus_scale)
     draws = np.array([value for values in dc["element_currents_ua"].values() for value in values])
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
@@ -471,7 +665,32 @@ def transistor_parameters(work, header, netlist, vdd):
         "transistor_heldout_v": dc["transistor_heldout_v"],
         "common_node": nodes,
         "element_cap_ff": element * 1e15,
+        "margins_v": dc["margins_v"],
     }
+
+
+def trial_unit(text):
+    """W and L of the unit source, and the cascode's own width when given, in um."""
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise BenchError(f"trial unit {text!r} is not W,L[,CASCODE_W] in um") from None
+    if len(values) not in (2, 3):
+        raise BenchError(f"trial unit {text!r} is not W,L[,CASCODE_W] in um")
+    widths = [values[0]] + values[2:]
+    if not (all(0.42 <= width <= 100.0 for width in widths) and 0.15 <= values[1] <= 100.0):
+        raise BenchError(f"trial unit {text!r} is outside the kit's nfet_01v8 range")
+    return tuple(values) if len(values) == 3 else (values[0], values[1], None)
+
+
+def switch_length(text):
+    try:
+        length = float(text)
+    except ValueError:
+        raise BenchError(f"switch length {text!r} is not a number in um") from None
+    if not 0.15 <= length <= 2.0:
+        raise BenchError(f"switch length {text!r} is outside 0.15 to 2 um")
+    return length
 
 
 def main(argv=None):
@@ -481,7 +700,27 @@ def main(argv=None):
     parser.add_argument("--tone-codes", help="code file of the tone bench's record (default: its formula)")
     parser.add_argument("--element-pattern", required=True,
                         help="current of every element from the extracted layout (CSV row,col,source_mv,current_ratio)")
+    parser.add_argument("--trial-unit", metavar="W,L[,CASCODE_W]",
+                        help="trade study: every unit source at W x L um and its cascode at W (or CASCODE_W), in "
+                             "the array and in the bias's reference copies")
+    parser.add_argument("--bus-scale", type=float, default=1.0,
+                        help="trade study: the extracted bus wiring scaled to a trial outline's (default 1)")
+    parser.add_argument("--pitch", metavar="X,Y[,CHANNEL]",
+                        help="trade study: element pitch of a trial outline for the seeded gradient, in um")
+    parser.add_argument("--switch-length", metavar="L",
+                        help="trade study: every switch pair and gate pad at L um with the drawn W/L")
     args = parser.parse_args(argv)
+
+    try:
+        unit = None if args.trial_unit is None else trial_unit(args.trial_unit)
+        length = None if args.switch_length is None else switch_length(args.switch_length)
+        if not 0.0 < args.bus_scale < 10.0:
+            raise BenchError(f"bus scale {args.bus_scale} is outside 0 to 10")
+        if args.pitch is not None:
+            run_model.read_pitch(args.pitch)
+    except (BenchError, run_model.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
 
     # The model reads the pattern only after the block simulations, so a bad file is caught here first
     pattern = Path(args.element_pattern).resolve()
@@ -495,7 +734,8 @@ def main(argv=None):
     try:
         work.mkdir(parents=True, exist_ok=True)
         vdd = supply_voltage()
-        params = transistor_parameters(work, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), vdd)
+        params = transistor_parameters(work, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), vdd,
+                                       unit, args.bus_scale, length)
     except (BenchError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -512,6 +752,8 @@ def main(argv=None):
     print(f"ccom_own_pf = {np.mean([node['ccom_own_pf'] for node in unary]):.4g}")
     print(f"element_cap_ff = {params['element_cap_ff']:.4g}")
     print(f"switch_gain = {np.mean([node['switch_gain'] for node in unary]):.4g}")
+    for name, value in params["margins_v"].items():
+        print(f"{name} = {value:.4g}")
     if args.params_only:
         return 0
 
@@ -519,6 +761,8 @@ def main(argv=None):
                "--params", str(params_path), "--work", str(work / "model"), "--element-pattern", str(pattern)]
     if args.tone_codes:
         command += ["--tone-codes", str(Path(args.tone_codes).resolve())]
+    if args.pitch:
+        command += ["--pitch", args.pitch]
     with open(work / "model.log", "w") as log:
         result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
     sys.stdout.write(result.stdout)
