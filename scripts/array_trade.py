@@ -202,7 +202,8 @@ def resolve(trials, fit, placement):
         lengths = bus_lengths(placement, outline)
         channel = outline.channel()
         resolved[name] = dict(trial,
-                              bus_scale=bus_scale(fit, today, lengths, trial.get("track_factor", 1.0)),
+                              bus_scale=bus_scale(fit, today, lengths, trial.get("track_factor", 1.0))
+                              * trial.get("bus_margin", 1.0),
                               pitch=f"{outline.pitch_x:g},{outline.pitch_y:g}" + (f",{channel:g}" if channel else ""),
                               width_um=32 * outline.pitch_x + channel,
                               height_um=32 * outline.pitch_y,

@@ -152,6 +152,7 @@ The bias and fullscale times come from the same runs on the bias branch (about 3
 signoff/pending lists every row and part that is not met or not built yet, with its reason:
 
 - the stretch rows inl_stretch and sfdr_10m_aim, which gate nothing;
+- the array that the trade for the stretch INL row chose (note "Array trade for the stretch INL row"), which is not drawn yet;
 - the tone through a package network (`make tone-supplies`), the tone's solver comparison (`make levers`) and the settle bench at the crossings, none of which has run on this tree.
 
 The CI's wall time of 61 minutes is one minute over its 60-minute budget on 8 cores.
@@ -170,6 +171,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 - `make plots` redraws the datasheet's curves (doc/settle_tt.png, doc/staircase_tt.png, doc/model_inl_dnl.png, doc/model_spectrum_10m.png, doc/dac_logic.png) from the runs of the last `make signoff`.
 - `make crossings` runs the bias, fullscale, crossing and settle benches at the four crossings outside the locked corners, and the bias, fullscale, crossing and startup benches at sf and fs at 1.62 V and at IREF 10 % low and high (benches/crossings.toml), and prints their tables, which doc/crossings.md records. It is not part of CI.
 - `make tone-corners` runs the tone bench at ss_cold, ss_hot and ff_hot, outside CI.
+- `make array-trade` runs the model bench on every trial array of scripts/array_trials.json at the four corners and at ss_hot with IREF 10 % high, and writes build/trade/table.md (note "Array trade for the stretch INL row"). It is not part of CI.
 - `make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each supply pin (benches/package.inc), outside CI.
 - `make levers` runs the settle and tone benches at ss_cold with the CI's solver settings and with the reference settings (Sparse 1.3, reltol 1e-4, a capped step), outside CI.
 - `make reset-case` runs the settle bench with RST_N high through the operating point (tests/cases/settle_reset_at_zero.inc) and passes only when the bench refuses the run. It is not part of CI.
