@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: levers cosim-compare all build main array layout layout-plot logic cosim top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
+.PHONY: levers levers-settle cosim-compare all build main array layout layout-plot logic cosim top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
 
 all: build main
 
@@ -109,16 +109,40 @@ tone-supplies: build
 	cat build/tone_supplies/run/spec/table.md; exit $$status
 
 # SOLVER LEVERS OUTSIDE CI
-# The settle and tone benches at ss_cold with the CI settings and with Sparse 1.3, reltol 1e-4 and a capped step
+# The tone deck at ss_cold, cut after 24 periods of its record, with the CI settings (KLU, reltol 1e-3, tran 1n)
+# and with Sparse 1.3, reltol 1e-4 and tran 100p; each clock period's integral is compared. Two whole-circuit
+# runs, one after the other
 LEVER_CORNER := ss_cold
-LEVER_SOLVER := -e '/^\* SOLVER/d' -e '/^\* KLU, reltol 1e-3/d' -e '/^\.option klu reltol=1e-3/d'
+LEVER_DIR := build/levers
+TONE_CUT_LAST_WORD := 31
+TONE_CUT_STOP := 365.5n
 
 levers: build
-	mkdir -p build/levers
-	sed $(LEVER_SOLVER) -e 's/^tran 1n /tran 10p /' benches/settle.sp > build/levers/settle_ref.sp
-	sed $(LEVER_SOLVER) -e 's/^tran 1n /tran 100p /' benches/tone.sp > build/levers/tone_ref.sp
-	! grep -q "option klu" build/levers/settle_ref.sp build/levers/tone_ref.sp
-	signoff sim benches/levers.toml settle settle_ref tone tone_ref --corner $(LEVER_CORNER) -j $(JOBS) --out build/levers/run
+	mkdir -p $(LEVER_DIR)
+	awk -F, -v last=$(TONE_CUT_LAST_WORD) -v stop=$(TONE_CUT_STOP) \
+	  '/^# stop_ns/ { sub(/n$$/, "", stop); print "# stop_ns = " stop; next } /^[0-9]/ && $$1 > last { next } { print }' \
+	  benches/stim/tone.codes > $(LEVER_DIR)/tone_cut.codes
+	sed -e 's/^tran 1n 765.5n$$/tran 1n $(TONE_CUT_STOP)/' benches/tone.sp > $(LEVER_DIR)/tone_cut.sp
+	sed -e '/^\* SOLVER$$/d' -e '/^\.option klu reltol=1e-3$$/d' -e 's/^tran 1n 765.5n$$/tran 100p $(TONE_CUT_STOP)/' \
+	  benches/tone.sp > $(LEVER_DIR)/tone_cut_ref.sp
+	grep -q "^tran 1n $(TONE_CUT_STOP)$$" $(LEVER_DIR)/tone_cut.sp
+	grep -q "^tran 100p $(TONE_CUT_STOP)$$" $(LEVER_DIR)/tone_cut_ref.sp
+	! grep -q -e "reltol" -e "klu" $(LEVER_DIR)/tone_cut_ref.sp
+	signoff sim benches/levers.toml tone_cut tone_cut_ref --corner $(LEVER_CORNER) -j 1 --out $(LEVER_DIR)/tone; \
+	status=$$?; \
+	$(PYTHON) benches/post/compare_logic.py --bench periods --codes $(LEVER_DIR)/tone_cut.codes \
+	  --reference $(LEVER_DIR)/tone/spec/tone_cut_ref/$(LEVER_CORNER) \
+	  --candidate $(LEVER_DIR)/tone/spec/tone_cut/$(LEVER_CORNER) || status=1; \
+	exit $$status
+
+# The settle deck at ss_cold with the CI settings and with Sparse 1.3, reltol 1e-4 and tran 10p
+LEVER_SOLVER := -e '/^\* SOLVER/d' -e '/^\* KLU, reltol 1e-3/d' -e '/^\.option klu reltol=1e-3/d'
+
+levers-settle: build
+	mkdir -p $(LEVER_DIR)
+	sed $(LEVER_SOLVER) -e 's/^tran 1n /tran 10p /' benches/settle.sp > $(LEVER_DIR)/settle_ref.sp
+	! grep -q "option klu" $(LEVER_DIR)/settle_ref.sp
+	signoff sim benches/levers.toml settle settle_ref --corner $(LEVER_CORNER) -j $(JOBS) --out $(LEVER_DIR)/run
 
 # LOGIC UNDER D_COSIM OUTSIDE CI
 # The kit-cell logic against the RTL under d_cosim: the logic alone into the latches, the staircase cut to

@@ -151,11 +151,26 @@ def lines_of_step_gates():
     return out + gate_drive_lines(on_outp=midscale, skip=(MODEL_STEP_SOURCE,)) + [""]
 
 
+def lines_of_noise_gates():
+    out = ["* Gate drives of the noise bench, written by scripts/gen_top.py", ""]
+    out += [f"* Sources 1 to {MIDSCALE_SET} stay on OUTP (code 512). The rest and the binary bits follow full, which is",
+            "* 1 for code 1023", ".param full=0"]
+    for k in range(1, UNARY + 1):
+        high, low = ("{vdd}", "0") if k <= MIDSCALE_SET else ("{vdd*full}", "{vdd*(1-full)}")
+        out.append(f"VGP{k} GP{k} 0 {high}")
+        out.append(f"VGN{k} GN{k} 0 {low}")
+    for bit in range(BINARY):
+        out.append(f"VGPB{bit} GPB{bit} 0 {{vdd*full}}")
+        out.append(f"VGNB{bit} GNB{bit} 0 {{vdd*(1-full)}}")
+    return out + [""]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="src/dac_top.spice")
     parser.add_argument("--core", default="benches/core.inc")
     parser.add_argument("--model-dir", default="benches/model")
+    parser.add_argument("--noise-gates", default="benches/noise_gates.inc")
     args = parser.parse_args()
     Path(args.out).write_text("\n".join(lines_of_top()))
     Path(args.core).write_text("\n".join(lines_of_core()))
@@ -163,6 +178,7 @@ def main():
     (model / "core.inc").write_text("\n".join(lines_of_model_core()))
     (model / "staircase_gates.inc").write_text("\n".join(lines_of_staircase_gates()))
     (model / "step_gates.inc").write_text("\n".join(lines_of_step_gates()))
+    Path(args.noise_gates).write_text("\n".join(lines_of_noise_gates()))
 
 
 if __name__ == "__main__":

@@ -178,3 +178,86 @@ def test_tone_hd3_change_against_a_tenth_of_the_limit(tmp_path, capsys, hd3_afte
 def test_unknown_judged_figure_fails():
     assert compare_logic.exceeded({"settled_change_lsb": 0.0}, "staircase") == [
         "vbn_kick_change_uv was not measured", "vcas_kick_change_mv was not measured"]
+
+
+# CUT TONE RECORD, PERIOD BY PERIOD
+
+CUT_LAST_WORD = 31
+
+
+def cut_codes(path):
+    lines = []
+    for line in test_tone.stimulus.generate()["tone.codes"].splitlines():
+        if line.startswith("# stop_ns"):
+            line = f"# stop_ns = {edge_ns(CUT_LAST_WORD) + 10.5:g}"
+        elif line[:1].isdigit() and int(line.split(",")[0]) > CUT_LAST_WORD:
+            continue
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cut_tone_run(folder, areas=None):
+    """The tone at its code levels, with extra area (V s) in the periods of the given words."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = test_tone.time_grid(0.0)
+    levels = test_tone.code_levels()
+    glitches = np.zeros(len(levels))
+    for word, area in (areas or {}).items():
+        glitches[word] = area
+    columns = test_tone.columns(time, test_tone.waveform(time, levels, glitches), test_tone.clock(time))
+    columns["v(xdut.vbn)"] = np.full_like(time, VBN)
+    columns["v(xdut.vcas)"] = np.full_like(time, VCAS)
+    write_dat(folder / "tone.dat", columns)
+    (folder / "run.log").write_text(CLEAN_LOG)
+    return folder
+
+
+def test_margin_is_the_limit_less_the_worst_spur():
+    assert compare_logic.tone_margin() == pytest.approx(1e-3 - 10 ** (-65.3 / 20))
+
+
+@pytest.mark.parametrize("area, status", [(0.5e-13, 0), (2.5e-13, 1), (-2.5e-13, 1)])
+def test_one_period_area_against_a_tenth_of_the_margin(tmp_path, capsys, area, status):
+    codes = cut_codes(tmp_path / "tone_cut.codes")
+    reference = cut_tone_run(tmp_path / "ref")
+    candidate = cut_tone_run(tmp_path / "ci", {12: area})
+    result, printed = run_compare(tmp_path, reference, candidate, bench="periods", codes=codes, capsys=capsys)
+    assert result == status
+    lsb = test_tone.AMPLITUDE / 511.5
+    assert printed["periods"] == 24
+    assert printed["period_change_word"] == 12
+    assert printed["period_change_lsb"] == pytest.approx(area / 10e-9 / lsb, rel=0.02)
+    bound = 2 * abs(area) / 10e-9 / test_tone.AMPLITUDE
+    assert printed["spur_bound_of_fundamental"] == pytest.approx(bound, rel=0.02)
+    assert printed["spur_bound_of_margin"] == pytest.approx(bound / compare_logic.tone_margin(), rel=0.02)
+
+
+def test_period_change_worst_in_both_orders(tmp_path, capsys):
+    codes = cut_codes(tmp_path / "tone_cut.codes")
+    plain = cut_tone_run(tmp_path / "ref")
+    moved = cut_tone_run(tmp_path / "ci", {10: 0.4e-13, 20: -1.2e-13})
+    _, forward = run_compare(tmp_path, plain, moved, bench="periods", codes=codes, capsys=capsys)
+    _, backward = run_compare(tmp_path, moved, plain, bench="periods", codes=codes, capsys=capsys)
+    assert forward["period_change_word"] == backward["period_change_word"] == 20
+    assert forward["period_change_lsb"] == pytest.approx(-backward["period_change_lsb"], rel=1e-3)
+    assert forward["period_change_lsb"] < 0
+
+
+def test_cut_record_on_a_narrow_code_range_fails(tmp_path):
+    codes = cut_codes(tmp_path / "tone_cut.codes")
+    text = codes.read_text().splitlines()
+    kept = [line for line in text if not line[:1].isdigit() or int(line.split(",")[0]) <= 10]
+    codes.write_text("\n".join(kept).replace(f"stop_ns = {edge_ns(CUT_LAST_WORD) + 10.5:g}",
+                                             f"stop_ns = {edge_ns(10) + 10.5:g}") + "\n")
+    reference = cut_tone_run(tmp_path / "ref")
+    candidate = cut_tone_run(tmp_path / "ci")
+    status, _ = run_compare(tmp_path, reference, candidate, bench="periods", codes=codes)
+    assert status == 1
+
+
+def test_cut_record_with_a_missing_run_fails(tmp_path):
+    codes = cut_codes(tmp_path / "tone_cut.codes")
+    reference = cut_tone_run(tmp_path / "ref")
+    status, _ = run_compare(tmp_path, reference, tmp_path / "absent", bench="periods", codes=codes)
+    assert status == 1

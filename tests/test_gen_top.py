@@ -42,3 +42,28 @@ def test_model_step_gates_leave_the_stepped_source_to_its_latch():
     drives = [line.split()[0] for line in gen_top.lines_of_step_gates() if line.startswith("VG")]
     assert f"VGP{gen_top.MODEL_STEP_SOURCE}" not in drives
     assert len(drives) == 2 * (63 - 1 + 4)
+
+
+def test_committed_noise_gates_match_generator():
+    assert (ROOT / "benches" / "noise_gates.inc").read_text() == "\n".join(gen_top.lines_of_noise_gates())
+
+
+def noise_code(full):
+    levels = {}
+    for line in gen_top.lines_of_noise_gates():
+        if line.startswith("VG"):
+            _, gate, _, value = line.split()
+            levels[gate] = eval(value.strip("{}"), {"vdd": 1.8, "full": full}) if value != "0" else 0.0
+    code = 0
+    for k in range(1, 64):
+        assert levels[f"GP{k}"] + levels[f"GN{k}"] == 1.8
+        code += 16 * (levels[f"GP{k}"] > 0.9)
+    for bit in range(4):
+        assert levels[f"GPB{bit}"] + levels[f"GNB{bit}"] == 1.8
+        code += 2 ** bit * (levels[f"GPB{bit}"] > 0.9)
+    return code
+
+
+def test_noise_gates_hold_codes_512_and_1023():
+    assert noise_code(0) == 512
+    assert noise_code(1) == 1023

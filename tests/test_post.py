@@ -300,10 +300,14 @@ STEP_EDGE = edge_ns(3) * 1e-9
 SETTLE_OPTIONS = ["--common", "xdut.s32,xdut.b0", "--gates", "xdut.gp32:xdut.gn32,xdut.gp64:xdut.gn64"]
 
 
+# As at the 511 to 512 step, pair 32 turns its switch to OUTP and pair 64 turns its switch away
+FALLING = {"64"}
+
+
 def gate_columns(time, crossings):
     columns = {}
     for name, cross in crossings.items():
-        ramp = np.clip((time - cross) / 100e-12, -1, 1)
+        ramp = np.clip((time - cross) / 100e-12, -1, 1) * (-1 if name in FALLING else 1)
         columns[f"v(xdut.gp{name})"] = 0.9 + 0.9 * ramp
         columns[f"v(xdut.gn{name})"] = 0.9 - 0.9 * ramp
     return columns
@@ -352,6 +356,47 @@ def test_glitch_peak_of_a_short_spike(tmp_path):
     folder = settle_run(tmp_path, response)
     result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
     assert result["glitch_peak_lsb"] == pytest.approx(12, rel=0.01)
+
+
+@pytest.mark.parametrize("size", [12, 24, -12])
+def test_glitch_impulse_of_a_known_spike(tmp_path, size):
+    width = 0.1e-9
+
+    def response(t):
+        return size * LSB * np.exp(-((t - 1e-9) / width) ** 2)
+
+    folder = settle_run(tmp_path, response)
+    result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+    area = size * LSB * width * np.sqrt(np.pi) * 1e12
+    assert result["glitch_impulse_pvs"] == pytest.approx(abs(area), rel=0.01)
+    assert result["glitch_net_pvs"] == pytest.approx(area, rel=0.01)
+
+
+def test_glitch_impulse_of_a_late_step(tmp_path):
+    tau = 0.4e-9
+    folder = settle_run(tmp_path, lambda t: -1 * LSB * np.exp(-t / tau))
+    result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+    assert result["glitch_impulse_pvs"] == pytest.approx(LSB * tau * 1e12, rel=0.01)
+    assert result["glitch_net_pvs"] == pytest.approx(-LSB * tau * 1e12, rel=0.01)
+
+
+def test_glitch_impulse_ignores_the_next_edge(tmp_path):
+    def response(t):
+        return 5 * LSB * np.exp(-((t - 1e-9) / 0.1e-9) ** 2) + 40 * LSB * np.exp(-((t - 10.3e-9) / 0.1e-9) ** 2)
+
+    folder = settle_run(tmp_path, response)
+    result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+    assert result["glitch_impulse_pvs"] == pytest.approx(5 * LSB * 0.1e-9 * np.sqrt(np.pi) * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["v(outp)", "v(outn)"])
+def test_glitch_without_an_output_fails(tmp_path, name):
+    folder = settle_run(tmp_path, lambda t: 3 * LSB * np.exp(-t / 0.5e-9))
+    waves = measure.read_waveforms(folder / "settle.dat")
+    columns = {key if key == "time" or "(" in key else f"v({key})": value for key, value in waves.items()}
+    del columns[name]
+    write_dat(folder / "settle.dat", columns)
+    assert_fails(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
 
 
 def test_settle_undershoot_exponential(tmp_path):
@@ -405,6 +450,23 @@ def test_gate_spread_in_both_orders(tmp_path, first, second):
     assert result["gate_cross_spread_ps"] == pytest.approx(250, abs=2)
 
 
+@pytest.mark.parametrize("on, off", [(0.1e-9, 0.35e-9), (0.35e-9, 0.1e-9)])
+def test_gate_on_minus_off_keeps_its_sign(tmp_path, on, off):
+    folder = settle_run(tmp_path, lambda t: 30 * LSB * np.exp(-t / 0.5e-9),
+                        {"32": STEP_EDGE + on, "64": STEP_EDGE + off})
+    result = figures(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+    assert result["gate_on_minus_off_ps"] == pytest.approx((on - off) * 1e12, abs=2)
+
+
+def test_gate_pairs_all_turning_one_way_fail(tmp_path):
+    FALLING.clear()
+    try:
+        folder = settle_run(tmp_path, lambda t: 30 * LSB * np.exp(-t / 0.5e-9))
+    finally:
+        FALLING.add("64")
+    assert_fails(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
+
+
 def test_gate_pair_without_crossing_fails(tmp_path):
     folder = settle_run(tmp_path, lambda t: 30 * LSB * np.exp(-t / 0.5e-9),
                         {"32": STEP_EDGE + 0.1e-9, "64": STEP_EDGE + 8e-9})
@@ -417,7 +479,7 @@ def test_gate_pair_crossing_twice_fails(tmp_path):
     time = waves["time"]
     columns = {name if name == "time" or "(" in name else f"v({name})": value
                for name, value in waves.items()}
-    columns["v(xdut.gn64)"] += np.where(np.abs(time - STEP_EDGE - 2e-9) < 0.2e-9, 2.0, 0.0)
+    columns["v(xdut.gp64)"] += np.where(np.abs(time - STEP_EDGE - 2e-9) < 0.2e-9, 2.0, 0.0)
     write_dat(folder / "settle.dat", columns)
     assert_fails(run_post("settle.py", folder, "settle", *SETTLE_OPTIONS))
 

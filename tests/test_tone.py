@@ -317,3 +317,13 @@ def test_failed_operating_point_in_log_is_refused(tmp_path):
     folder = make_run(tmp_path, code_levels())
     (folder / "run.log").write_text("Warning: transient op started\n")
     assert_fails(run_post(folder))
+
+
+def test_periods_only_prints_the_count_and_mean(tmp_path):
+    folder = make_run(tmp_path, code_levels())
+    command = [sys.executable, str(POST / "tone.py"), "--dir", str(folder),
+               "--codes", str(folder / "tone.codes"), "--periods-only"]
+    result = figures(subprocess.run(command, capture_output=True, text=True, cwd=ROOT))
+    assert result["periods"] == len(RECORD)
+    expected = np.mean(code_levels()[PREROLL:]) * 1e3
+    assert result["period_mean_mv"] == pytest.approx(expected, abs=0.05)

@@ -13,6 +13,12 @@ VBN_ALLOWED_UV = 2.0
 VCAS_ALLOWED_MV = 0.2
 TONE_LIMIT_DBC = -60.0
 TONE_ALLOWED_FRACTION = 0.1    # of the limit's amplitude, 0.1 % of the fundamental
+FULL_SCALE = 1023
+
+# A cut tone record holds too few periods for a spectrum, so each period's mean is compared instead. A change
+# d_n of the period means moves any bin of a 64-period record by at most 2 max|d_n| of amplitude. The margin
+# is the 60 dBc limit's amplitude less the largest spur measured on transistors, 65.3 dBc at ss_hot
+TONE_WORST_DBC = -65.3
 
 
 class Run:
@@ -21,10 +27,10 @@ class Run:
         self.words = words
 
 
-def load(folder, bench, words):
+def load(folder, dat, words):
     folder = Path(folder)
     measure.check_run_log(folder / "run.log")
-    waves = measure.read_waveforms(folder / f"{bench}.dat")
+    waves = measure.read_waveforms(folder / dat)
     if waves["time"][-1] < words[-1]["sample"]:
         raise measure.MeasureError(f"{folder}: waveform ends before the last sample")
     measure.check_reset(waves, words[0]["edge"])
@@ -88,12 +94,48 @@ def tone_changes(reference, candidate):
     return figures
 
 
+def period_means(run):
+    bounds = tone.clock_bounds(run.waves, run.words)
+    areas = measure.period_integrals(run.waves["time"], measure.vdiff(run.waves), bounds)
+    return areas / np.diff(bounds)
+
+
+def tone_margin():
+    return amplitude(TONE_LIMIT_DBC) - amplitude(TONE_WORST_DBC)
+
+
+def period_changes(reference, candidate):
+    """Change of each clock period's mean output, and the spur change it can cause at most."""
+    codes = np.array([word["code"] for word in reference.words], dtype=float)
+    if np.ptp(codes) < FULL_SCALE / 2:
+        raise measure.MeasureError("the cut record spans less than half of full scale")
+    before = period_means(reference)
+    after = period_means(candidate)
+    lsb = np.polyfit(codes, before, 1)[0]
+    if not lsb > 0:
+        raise measure.MeasureError(f"output does not rise with the code (lsb = {lsb:g} V)")
+
+    change = after - before
+    worst = int(np.argmax(np.abs(change)))
+    bound = 2.0 * abs(change[worst]) / (lsb * FULL_SCALE / 2)
+    return {
+        "periods": len(change),
+        "period_change_lsb": float(change[worst] / lsb),
+        "period_change_word": int(reference.words[worst]["word"]),
+        "period_change_rms_lsb": float(np.sqrt(np.mean(change ** 2)) / lsb),
+        "spur_bound_of_fundamental": bound,
+        "spur_bound_of_margin": bound / tone_margin(),
+    }
+
+
 def compare(reference, candidate, bench):
     settled, code = settled_change_lsb(reference, candidate)
     figures = {"settled_change_lsb": settled, "settled_change_code": code}
     figures.update(bias_changes(reference, candidate))
     if bench == "tone":
         figures.update(tone_changes(reference, candidate))
+    if bench == "periods":
+        figures.update(period_changes(reference, candidate))
     return figures
 
 
@@ -107,6 +149,9 @@ JUDGED = {
     "tone": {
         "sfdr_change_of_limit": TONE_ALLOWED_FRACTION,
         "hd3_change_of_limit": TONE_ALLOWED_FRACTION,
+    },
+    "periods": {
+        "spur_bound_of_margin": 0.1,
     },
 }
 
@@ -126,16 +171,18 @@ def exceeded(figures, bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Change of the judged figures between two runs of one deck")
-    parser.add_argument("--bench", choices=["staircase", "tone"], required=True)
+    parser.add_argument("--bench", choices=["staircase", "tone", "periods"], required=True)
     parser.add_argument("--codes", required=True)
-    parser.add_argument("--reference", required=True, help="run folder of the kit-cell logic")
-    parser.add_argument("--candidate", required=True, help="run folder of the logic under d_cosim")
+    parser.add_argument("--reference", required=True, help="run folder of the reference")
+    parser.add_argument("--candidate", required=True, help="run folder of the candidate")
+    parser.add_argument("--dat", help="waveform file name in both folders (default BENCH.dat)")
     args = parser.parse_args(argv)
 
     try:
         words, _ = measure.read_codes(args.codes)
-        reference = load(args.reference, args.bench, words)
-        candidate = load(args.candidate, args.bench, words)
+        dat = args.dat or ("tone.dat" if args.bench == "periods" else f"{args.bench}.dat")
+        reference = load(args.reference, dat, words)
+        candidate = load(args.candidate, dat, words)
         figures = compare(reference, candidate, args.bench)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -56,6 +56,17 @@ def glitch_peak(time, differential, step, final_word, lsb):
     return float(np.abs(v - final).max() / lsb)
 
 
+def glitch_impulse(time, differential, step, final_word):
+    """Area of the 511 to 512 transition in V s: the distance from the final level, and its signed integral.
+
+    Both are integrated from the step's clock edge to its own settled sample, before the next edge. The
+    distance includes the one LSB that the output owes until it moves, about 1 LSB x (latch delay + output
+    time constant); the signed area is negative for a step that only arrives late."""
+    final = measure.value_at(time, differential, final_word["sample"])
+    t, v = measure.window(time, differential, step["edge"], step["sample"])
+    return float(np.trapezoid(np.abs(v - final), t)), float(np.trapezoid(v - final, t))
+
+
 def common_node_min(waves, names, step):
     time = waves["time"]
     lowest = []
@@ -65,18 +76,35 @@ def common_node_min(waves, names, step):
     return float(min(lowest))
 
 
-def gate_cross_spread(waves, pairs, step):
+def gate_crossings(waves, pairs, step):
+    """Crossing time of each gate pair near the step, and whether its GP rose (the switch turned to OUTP)."""
     time = waves["time"]
     start = step["edge"] - GATE_WINDOW_BEFORE
     stop = step["edge"] + GATE_WINDOW_AFTER
     crossings = []
     for positive, negative in pairs:
+        gp = measure.column(waves, positive)
         try:
-            crossings.append(measure.crossing_time(time, measure.column(waves, positive),
-                                           measure.column(waves, negative), start, stop))
+            cross = measure.crossing_time(time, gp, measure.column(waves, negative), start, stop)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"gates {positive}:{negative}: {error}") from None
-    return (max(crossings) - min(crossings)) * 1e12
+        rose = measure.value_at(time, gp, stop) > measure.value_at(time, gp, start)
+        crossings.append((cross, rose))
+    return crossings
+
+
+def gate_cross_spread(crossings):
+    times = [cross for cross, _ in crossings]
+    return (max(times) - min(times)) * 1e12
+
+
+def gate_on_minus_off(crossings):
+    """Mean crossing of the switches turned on minus that of the switches turned off, in ps."""
+    on = [cross for cross, rose in crossings if rose]
+    off = [cross for cross, rose in crossings if not rose]
+    if not on or not off:
+        raise measure.MeasureError("the gate pairs do not hold both a switch turning on and one turning off")
+    return (np.mean(on) - np.mean(off)) * 1e12
 
 
 def name_list(text):
@@ -108,12 +136,17 @@ def main(argv=None):
         step, final, differential, lsb = major_carry(waves, words)
         time = waves["time"]
 
+        impulse, net = glitch_impulse(time, differential, step, final)
+        crossings = gate_crossings(waves, args.gates, step)
         result = {
             "lsb_mv": lsb * 1e3,
             "settle_ns": settle_time(time, differential, step, final, lsb) * 1e9,
             "glitch_peak_lsb": glitch_peak(time, differential, step, final, lsb),
+            "glitch_impulse_pvs": impulse * 1e12,
+            "glitch_net_pvs": net * 1e12,
             "common_node_min_v": common_node_min(waves, args.common, step),
-            "gate_cross_spread_ps": gate_cross_spread(waves, args.gates, step),
+            "gate_cross_spread_ps": gate_cross_spread(crossings),
+            "gate_on_minus_off_ps": gate_on_minus_off(crossings),
         }
         result.update(measure.bias_kick(waves, words))
         return result

@@ -118,10 +118,16 @@ def check_polarity(record, codes, fundamental, suffix=""):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SFDR of a coherent tone from each clock period's integral")
     measure.add_common_arguments(parser, "tone")
+    parser.add_argument("--periods-only", action="store_true",
+                        help="a record cut too short for a spectrum: print its period count and mean only")
     args = parser.parse_args(argv)
 
     def figures():
         words, _, waves = measure.load_run(args, "tone")
+        if args.periods_only:
+            bounds = clock_bounds(waves, words)
+            areas = measure.period_integrals(waves["time"], measure.vdiff(waves), bounds)
+            return {"periods": len(areas), "period_mean_mv": float(np.mean(areas / np.diff(bounds))) * 1e3}
         codes = np.array([word["code"] for word in words])
         fundamental = fundamental_bin(codes)
         bounds = clock_bounds(waves, words)
