@@ -7,7 +7,7 @@ JOBS ?= $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) '/^MemAvailable/ {
 
 MAIN_RUN := build/signoff/dac.sim
 
-.PHONY: levers levers-settle cosim-compare all build main array layout layout-plot logic cosim top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
+.PHONY: levers levers-settle glitch-10p cosim-compare all build main array layout layout-plot logic cosim top stimulus tables test unit signoff crossings reset-case tone-corners tone-supplies flow plots clean
 
 all: build main
 
@@ -143,6 +143,13 @@ levers-settle: build
 	sed $(LEVER_SOLVER) -e 's/^tran 1n /tran 10p /' benches/settle.sp > $(LEVER_DIR)/settle_ref.sp
 	! grep -q "option klu" $(LEVER_DIR)/settle_ref.sp
 	signoff sim benches/levers.toml settle settle_ref --corner $(LEVER_CORNER) -j $(JOBS) --out $(LEVER_DIR)/run
+
+# The settle deck at tt as in CI but with tran 10p, for the 511 to 512 glitch figures
+glitch-10p: build
+	mkdir -p $(LEVER_DIR)
+	sed -e 's/^tran 1n 95.5n$$/tran 10p 95.5n/' benches/settle.sp > $(LEVER_DIR)/settle_10p.sp
+	grep -q "^tran 10p 95.5n$$" $(LEVER_DIR)/settle_10p.sp
+	signoff sim benches/levers.toml settle_10p --corner tt --out $(LEVER_DIR)/glitch
 
 # LOGIC UNDER D_COSIM OUTSIDE CI
 # The kit-cell logic against the RTL under d_cosim: the logic alone into the latches, the staircase cut to

@@ -17,7 +17,7 @@ XRCHECK rcheck 0 sky130_fd_pr__res_generic_po w=20 l=20.6
 ICHECK 0 rcheck dc 1m ac 1
 BTEMP tcheck 0 V=temper
 
-* Sparse 1.3, because KLU gives wrong .noise results
+* Sparse 1.3, because ngspice refuses a .noise analysis under KLU
 .control
 set num_threads=1
 set wr_singlescale

@@ -90,6 +90,23 @@ The tables were written by scripts/crossings_table.py from the runs build/crossi
 | fullscale.outn_ratio | | 0.9999 | 0.9998 | 0.9999 | 1 | 1 | | information |
 | bias.iref_ua | | 86.02 | 86.02 | 86.02 | 70.38 | 86.02 | | information |
 
+### Settle bench at the first four crossings
+
+The whole circuit at the first four crossings, on the present tree (switches at L 0.3 um, the 7 um by 20.5 um pitch, the bias after its start-up repair with the VCAS diode at W 0.8 um and the mirror at W/L 40/2). Runs `signoff sim benches/crossings.toml settle --corner ss_cold_rlow,ss_hot_rlow,ff_hot_1v62,ff_hot_1v62_rhigh -j 1 --out build/crossings_settle`, the settle part of `make crossings` (extracted array, the other blocks as schematics, the logic as kit cells). The ss_cold_rlow run was stopped by the kernel for memory another job took, and was run again alone with the same command. The kicks are bounded at 20 uV and 2 mV by the settle post script, which refuses a run beyond them.
+
+| figure | limit | ss_cold_rlow | ss_hot_rlow | ff_hot_1v62 | ff_hot_1v62_rhigh |
+|---|---|---|---|---|---|
+| settling, 511 to 512 into 0.5 LSB (ns) | at most 8 | 2.081 | 1.964 | 1.041 | 1.049 |
+| VBN kick at the first judged sample (uV) | within 20 | -1.34 | -2.19 | -2.43 | -4.29 |
+| VCAS kick at the first judged sample (mV) | within 2 | -0.011 | -0.019 | -0.019 | -0.033 |
+| one LSB of V(OUTN) - V(OUTP) (mV) | | 0.803 | 0.897 | 0.895 | 1.183 |
+| glitch peak, largest distance from the final level (LSB) | | 3.08 | 2.30 | 1.74 | 1.47 |
+| glitch impulse (pV s) | | 1.85 | 1.94 | 1.42 | 1.73 |
+| lowest common node during the step (V) | | 0.639 | 0.684 | 0.725 | 0.723 |
+| switch-gate crossing spread, switches 32, B0, B3 (ps) | | 31 | 39 | 26 | 26 |
+
+Every crossing meets the settling row with at least 5.9 ns to spare. The VBN kick at ff, 85 C, 1.62 V with the resistors high is now -4.3 uV, against -15.3 uV before the bias repair and the longer switches: the L 0.3 um switch moves its common node far less with the output. Each run took 3.7 to 4.2 CPU minutes and peaked at 6.49 GB. The glitch figures are read with the 1 ns step ceiling of the CI deck (note "Glitch of the 511 to 512 step").
+
 ## Findings
 
 - The fullscale rows miss at the IREF crossings by construction, because full scale is 1023 x IREF / 8 and the rows hold the nominal 10 mA. The ratio to 1023 x IREF / 8 stays within 0.0002 of 1 at every crossing.
