@@ -197,15 +197,16 @@ def cut_codes(path):
     return path
 
 
-def cut_tone_run(folder, areas=None):
-    """The tone at its code levels, with extra area (V s) in the periods of the given words."""
+def cut_tone_run(folder, areas=None, delay=0.0):
+    """The tone at its code levels, delayed against the clock, with extra area (V s) in the given words."""
     folder.mkdir(parents=True, exist_ok=True)
     time = test_tone.time_grid(0.0)
     levels = test_tone.code_levels()
     glitches = np.zeros(len(levels))
     for word, area in (areas or {}).items():
         glitches[word] = area
-    columns = test_tone.columns(time, test_tone.waveform(time, levels, glitches), test_tone.clock(time))
+    output = test_tone.waveform(time, levels, glitches, shift=delay)
+    columns = test_tone.columns(time, output, test_tone.clock(time))
     columns["v(xdut.vbn)"] = np.full_like(time, VBN)
     columns["v(xdut.vcas)"] = np.full_like(time, VCAS)
     write_dat(folder / "tone.dat", columns)
@@ -261,3 +262,26 @@ def test_cut_record_with_a_missing_run_fails(tmp_path):
     reference = cut_tone_run(tmp_path / "ref")
     status, _ = run_compare(tmp_path, reference, tmp_path / "absent", bench="periods", codes=codes)
     assert status == 1
+
+
+@pytest.mark.parametrize("delay", [10e-12, -10e-12])
+def test_delay_is_fitted_and_leaves_no_rest(tmp_path, capsys, delay):
+    codes = cut_codes(tmp_path / "tone_cut.codes")
+    reference = cut_tone_run(tmp_path / "ref")
+    candidate = cut_tone_run(tmp_path / "ci", delay=delay)
+    result, printed = run_compare(tmp_path, reference, candidate, bench="periods", codes=codes, capsys=capsys)
+    assert printed["period_delay_ps"] == pytest.approx(delay * 1e12, rel=0.05)
+    assert printed["spur_bound_of_margin"] > 1
+    assert printed["rest_spur_bound_of_margin"] < 0.01
+    assert result == 1
+
+
+def test_rest_keeps_a_single_period_area_beside_a_delay(tmp_path, capsys):
+    codes = cut_codes(tmp_path / "tone_cut.codes")
+    reference = cut_tone_run(tmp_path / "ref")
+    candidate = cut_tone_run(tmp_path / "ci", {20: 2.5e-13}, delay=10e-12)
+    _, printed = run_compare(tmp_path, reference, candidate, bench="periods", codes=codes, capsys=capsys)
+    lsb = test_tone.AMPLITUDE / 511.5
+    assert printed["period_rest_word"] == 20
+    assert printed["period_rest_lsb"] == pytest.approx(2.5e-13 / 10e-9 / lsb, rel=0.15)
+    assert printed["rest_spur_bound_of_margin"] > 0.1

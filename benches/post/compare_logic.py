@@ -118,13 +118,35 @@ def period_changes(reference, candidate):
     change = after - before
     worst = int(np.argmax(np.abs(change)))
     bound = 2.0 * abs(change[worst]) / (lsb * FULL_SCALE / 2)
-    return {
+    figures = {
         "periods": len(change),
         "period_change_lsb": float(change[worst] / lsb),
         "period_change_word": int(reference.words[worst]["word"]),
         "period_change_rms_lsb": float(np.sqrt(np.mean(change ** 2)) / lsb),
         "spur_bound_of_fundamental": bound,
         "spur_bound_of_margin": bound / tone_margin(),
+    }
+    figures.update(linear_part(reference, codes, change / lsb))
+    return figures
+
+
+def linear_part(reference, codes, change):
+    """Fit of the period changes (LSB) to an offset, a gain and a delay, and the bound left by the rest.
+
+    A later output takes step x delay / period from each period's area, and no linear change makes a spur.
+    The first period has no listed step before it, so the fit starts at the second."""
+    steps = np.diff(codes)
+    basis = np.column_stack([np.ones_like(steps), codes[1:], steps])
+    coefficients, *_ = np.linalg.lstsq(basis, change[1:], rcond=None)
+    rest = change[1:] - basis @ coefficients
+    worst = int(np.argmax(np.abs(rest)))
+    bound = 2.0 * abs(rest[worst]) / (FULL_SCALE / 2)
+    bounds = tone.clock_bounds(reference.waves, reference.words)
+    return {
+        "period_delay_ps": float(-coefficients[2] * np.mean(np.diff(bounds)) * 1e12),
+        "period_rest_lsb": float(rest[worst]),
+        "period_rest_word": int(reference.words[worst + 1]["word"]),
+        "rest_spur_bound_of_margin": bound / tone_margin(),
     }
 
 

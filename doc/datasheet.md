@@ -88,6 +88,15 @@ The model's parameters, as measured by the model bench:
 | common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.010 | 1.049 | 1.061 | 0.979 |
 | switch gain 1 + A at mid-scale, weight 16 | 69.3 | 75.8 | 62.0 | 66.0 |
 
+Output current noise of I(OUTP) - I(OUTN), from a .noise analysis of the DC state (`signoff sim signoff/dac.toml noise`, extracted array, the other blocks as schematics, note "Output current noise"), in pA/sqrt(Hz):
+
+| code, frequency | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 512, 1 MHz | 52.3 | 51.3 | 53.6 | 53.7 |
+| 512, 10 MHz | 47.9 | 45.5 | 49.9 | 50.2 |
+| 1023, 1 MHz | 188.7 | 212.8 | 174.5 | 176.2 |
+| 1023, 10 MHz | 50.6 | 49.2 | 52.1 | 52.4 |
+
 ## Curves
 
 INL and DNL of the seed at the INL 99th percentile, tt (model bench):
@@ -117,7 +126,7 @@ The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um
 
 ## What is not covered
 
-- Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
+- Noise enters no transient. ngspice's devices are silent there, so the noise figures above are a small-signal estimate at two held codes.
 - The 66 dBc of SFDR at 10 MHz that the design budgets is not reached at every corner; the 60 dBc of the specification is. HD3 from the common-node charge is still the largest spur.
 - The array's wire resistance enters only its own DC bench (array_ground) and, through the element pattern it writes, the model. The whole-circuit benches use the array extracted with capacitance only.
 - Every bench feeds ideal supplies. The tone through a package network (1 nH and 0.5 ohm per supply pin) has not run to its end.

@@ -60,7 +60,29 @@ Settle deck at ss_cold (runs build/levers/run_settle_ci and build/levers/run_set
 
 Every judged figure agrees far inside a tenth of its margin, so the levers stay for the settle, staircase and whole decks. The 1 ns ceiling draws the glitch of the 511 to 512 step from too few points: its peak reads 1.00 LSB against 1.21 LSB with 10 ps steps. No row judges the peak, and the settling time, which does depend on the glitch's tail, moved by 25 ps.
 
-The tone deck at ss_cold with the CI settings gave SFDR 53.94 dBc and HD3 -53.94 dBc in 22.0 CPU minutes (7,136 points). Its reference (Sparse, reltol 1e-4, `tran 100p`) was stopped after 117 CPU minutes without finishing, to free memory for the CI run, so the tone's HD3 has not been compared yet and the lever is unproven for the tone. A `tran 10p` reference of the 765 ns record would take about 76,500 steps, several CPU hours, and was not run.
+The tone deck at ss_cold with the CI settings gave SFDR 53.94 dBc and HD3 -53.94 dBc in 22.0 CPU minutes (7,136 points). Its reference (Sparse, reltol 1e-4, `tran 100p`) was stopped after 117 CPU minutes without finishing, to free memory for the CI run. A `tran 10p` reference of the 765 ns record would take about 76,500 steps, several CPU hours, and was not run.
+
+### Tone deck on a cut record
+
+`make levers` now cuts the tone deck after 24 periods of its record (words 8 to 31, stop at 365.5 ns) and runs it at ss_cold with the CI settings and with the reference settings. 24 periods give no spectrum, so benches/post/compare_logic.py compares each clock period's mean of V(OUTN) - V(OUTP). A change d of the period means moves any bin of the 64-period record by at most 2 max|d| of amplitude, and that bound is held to a tenth of the margin between the 60 dBc row and the largest spur measured on transistors (65.3 dBc at ss_hot). Runs `signoff sim benches/levers.toml tone_cut --corner ss_cold` and `signoff sim benches/levers.toml tone_cut_ref --corner ss_cold` (this tree, logic under d_cosim, extracted array), one at a time.
+
+| run | time points, accepted + rejected | CPU (min) | peak memory (GB) |
+|---|---|---|---|
+| CI settings | 2,961 + 556 | 8.1 | 5.34 |
+| reference | 8,858 + 2,310 | 44.2 | 5.33 |
+
+| figure | CI settings against the reference |
+|---|---|
+| largest settled change | -0.00007 LSB (code 161) |
+| VBN and VCAS at the samples | within 0.007 uV and 0.000002 mV |
+| largest change of a period mean | +0.33 LSB (word 27), 0.17 LSB rms |
+| spur bound of that change, against a tenth of the margin | 2.81 of the margin, allowed 0.1 |
+| delay fitted to the changes | the CI run's output 5.8 ps earlier |
+| largest change left after the offset, gain and delay fit | +0.14 LSB (word 31) |
+| spur bound of what is left | 1.16 of the margin, allowed 0.1 |
+
+The period changes follow the code step (correlation 0.94): the CI run's output arrives 5.8 ps earlier than the reference's. A delay, like any linear change, moves only the fundamental and makes no spur, so compare_logic.py also fits an offset, a gain and a delay and bounds what is left. That rest is 0.05 LSB rms with single periods up to 0.14 LSB. The worst-case bound needs every period of the record to add in phase at one bin, so it stays above a tenth of the margin even after the fit, and the cut record cannot show the spectrum itself. The lever stays unproven for the tone. The next step is the full 765.5 ns record with the reference settings, which should take about 92 CPU minutes (twice the cut record's), so that SFDR and HD3 can be compared directly.
+
 
 ## The logic under d_cosim
 
