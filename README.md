@@ -32,7 +32,7 @@ The datasheet is doc/datasheet.md.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each with `-j 3`. Both ended SIGNOFF PASS. In every bench dac_array is its extracted layout (Magic, capacitance only) and the other blocks are their transistor schematics, with the logic as sky130_fd_sc_hd cells at transistor level, except in the staircase and tone benches, where the logic's RTL runs under d_cosim and drives every latch through a kit buffer cell (note "CPU time of the whole-circuit transients"). signoff's table calls such rows "met on the schematic", because not every block is drawn. Model rows come from the model bench, which simulates its own blocks at each corner and then runs the SystemVerilog model over 500 seeds.
 
-Both SFDR figures, on the model and on transistors, are taken from each clock period's integral of V(OUTN) - V(OUTP), which is what a spectrum analyser sees below half the sample rate. The switches are now drawn at L 0.3 um and the array at a pitch of 7 x 20.5 um, which raised 1 + A of the switch from 9 to 22 to 62 to 76 and cut the common-node capacitance from 1.18 to 1.24 pF to 0.98 to 1.06 pF (note "Output stage for 10 MHz SFDR"). The 511 to 512 step settles in 0.87 to 2.12 ns; the longer switches load the latch drivers more and the glitch peak grew to 1.7 to 2.1 LSB, which no row judges.
+Both SFDR figures, on the model and on transistors, are taken from each clock period's integral of V(OUTN) - V(OUTP), which is what a spectrum analyser sees below half the sample rate. The switches are now drawn at L 0.3 um and the array at a pitch of 7 x 20.5 um, which raised 1 + A of the switch from 9 to 22 to 62 to 76 and cut the common-node capacitance from 1.18 to 1.24 pF to 0.98 to 1.06 pF (note "Output stage for 10 MHz SFDR"). The 511 to 512 step settles in 0.87 to 2.12 ns; the glitch peak grew to 2.0 LSB at tt, through the gates' coupling into the outputs across the wider switches, the binary pairs crossing 13 to 26 ps after switch 32, and the lighter buses of the new pitch (note "Glitch of the 511 to 512 step"). No row judges it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -122,7 +122,7 @@ The drawn array (array/draw_array.py, plotted by array/plot_array.py):
 
 ![dac_array layout](doc/dac_array.png)
 
-The bias, fullscale, crossing and startup benches at twelve crossings of process, temperature, passives and 1.62 V outside the locked corners, and at IREF 10 % low and high, meet every row; doc/crossings.md has the tables. The full-scale rows read 9.0 and 11.0 mA at the IREF ends by construction, since full scale is 1023 x IREF / 8.
+The bias, fullscale, crossing and startup benches at twelve crossings of process, temperature, passives and 1.62 V outside the locked corners, and at IREF 10 % low and high, meet every row, and so does the settle bench at the first four of those crossings (settling 1.04 to 2.08 ns, VBN kick within 4.3 uV); doc/crossings.md has the tables. The full-scale rows read 9.0 and 11.0 mA at the IREF ends by construction, since full scale is 1023 x IREF / 8.
 
 ### CPU time and memory
 
@@ -134,6 +134,7 @@ Each ngspice run uses one thread. All of `.ci/run` took 142 CPU minutes (/usr/bi
 | bias | two DC points of the same core with element replicas | about 30 s | 2.25 GB | 4 corners |
 | fullscale | two DC points of the same core | about 30 s | 2.25 GB | 4 corners |
 | startup | dac_bias with the array's gate load, 1 ms from zero | 2 s | 0.2 GB | 4 corners, and 4 more under the start-up fault |
+| noise | .noise of bias, array, switches and loads at codes 512 and 1023, 1 and 10 MHz | 45 to 60 s | 2.25 GB | 4 corners |
 | crossing | one latch, one weight-16 switch with 16 elements, bias, clock buffer and loads, 32 ns | 2 to 3 s | 0.15 GB | 4 corners, and 4 more under each of the two crossing faults |
 | settle | whole circuit, 95.5 ns | 3.6 to 4.1 min | 6.5 GB | 4 corners |
 | staircase | whole circuit with the logic under d_cosim, 685.5 ns | 11.8 min (tt) | 5.34 GB | 4 corners |
@@ -144,15 +145,18 @@ Each ngspice run uses one thread. All of `.ci/run` took 142 CPU minutes (/usr/bi
 | flow | OpenROAD flow of dac_logic to detailed routing, then timing at the slow and fast corners | 107 s on 2 cores | 0.63 GB | once |
 | array layout | DRC, LVS, extraction and the element checker | 18, 16, 16 and 2 s | 0.53 GB | once, and the checker again under the array-swap fault |
 | array_ground | DC of the bias and the array extracted with wire resistance (about 290,000 resistors) | about 2.1 to 2.4 min | 2.39 GB | 4 corners, in signoff/dac_array.toml |
+| settle_10p | the settle deck with `tran 10p`, 9,696 points | 19.6 min | 6.49 GB | none, `make glitch-10p` |
+| tone_cut, tone_cut_ref | the tone deck cut to 24 periods (365.5 ns) at ss_cold, CI settings and Sparse with reltol 1e-4 and `tran 100p` | 8.1 and 44.2 min | 5.34 GB | none, `make levers` |
 
-The bias and fullscale times come from the same runs on the bias branch (about 30 s each); their CI runs do not print their own. The levers that brought the transients into the CI budget, and the comparison runs that allowed them, are in the note "CPU time of the whole-circuit transients" under doc/notes. Its comparison at ss_cold on the current latch, array and decoupling kept every lever for the settle deck. The tone deck's reference run did not finish, so the tone's solver settings are not compared yet.
+The bias and fullscale times come from the same runs on the bias branch (about 30 s each); their CI runs do not print their own. The levers that brought the transients into the CI budget, and the comparison runs that allowed them, are in the note "CPU time of the whole-circuit transients" under doc/notes. Its comparison at ss_cold on the current latch, array and decoupling kept every lever for the settle deck. The tone deck is compared only on a cut record so far, which leaves the lever unproven there.
 
 ### Open items
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason:
 
 - the stretch rows inl_stretch and sfdr_10m_aim, which gate nothing;
-- the tone through a package network (`make tone-supplies`), the tone's solver comparison (`make levers`) and the settle bench at the crossings, none of which has run on this tree.
+- the tone's solver comparison (`make levers`), which so far covers only a cut record at ss_cold (note "CPU time of the whole-circuit transients");
+- the tone through a package network (`make tone-supplies`), which has not run to its end.
 
 The CI's wall time of 61 minutes is one minute over its 60-minute budget on 8 cores.
 
@@ -171,7 +175,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 - `make crossings` runs the bias, fullscale, crossing and settle benches at the four crossings outside the locked corners, and the bias, fullscale, crossing and startup benches at sf and fs at 1.62 V and at IREF 10 % low and high (benches/crossings.toml), and prints their tables, which doc/crossings.md records. It is not part of CI.
 - `make tone-corners` runs the tone bench at ss_cold, ss_hot and ff_hot, outside CI.
 - `make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each supply pin (benches/package.inc), outside CI.
-- `make levers` runs the settle and tone benches at ss_cold with the CI's solver settings and with the reference settings (Sparse 1.3, reltol 1e-4, a capped step), outside CI.
+- `make levers` runs the tone deck at ss_cold, cut after 24 periods of its record, with the CI's solver settings and with the reference settings (Sparse 1.3, reltol 1e-4, `tran 100p`), and compares each clock period's integral. `make levers-settle` runs the settle deck the same way with `tran 10p`. Neither is part of CI.
+- `make glitch-10p` runs the settle deck at tt with `tran 10p` and nothing else changed, for the glitch figures, outside CI.
 - `make reset-case` runs the settle bench with RST_N high through the operating point (tests/cases/settle_reset_at_zero.inc) and passes only when the bench refuses the run. It is not part of CI.
 - `make tables` writes the gm/ID tables of nfet_01v8 and pfet_01v8 and the inverter delay table under build/tables/.
 - `make stimulus` rewrites the benches' stimulus files under benches/stim/.
