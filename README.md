@@ -145,6 +145,7 @@ Each ngspice run uses one thread. All of `.ci/run` took 142 CPU minutes (/usr/bi
 | flow | OpenROAD flow of dac_logic to detailed routing, then timing at the slow and fast corners | 107 s on 2 cores | 0.63 GB | once |
 | array layout | DRC, LVS, extraction and the element checker | 18, 16, 16 and 2 s | 0.53 GB | once, and the checker again under the array-swap fault |
 | array_ground | DC of the bias and the array extracted with wire resistance (about 290,000 resistors) | about 2.1 to 2.4 min | 2.39 GB | 4 corners, in signoff/dac_array.toml |
+| tone_supplies | the tone deck at tt through 1 nH and 0.5 ohm per supply pin, 21,848 + 8,600 points | 70.6 min | 5.34 GB | none, `make tone-supplies` |
 | settle_10p | the settle deck with `tran 10p`, 9,696 points | 19.6 min | 6.49 GB | none, `make glitch-10p` |
 | tone_cut, tone_cut_ref | the tone deck cut to 24 periods (365.5 ns) at ss_cold, CI settings and Sparse with reltol 1e-4 and `tran 100p` | 8.1 and 44.2 min | 5.34 GB | none, `make levers` |
 
@@ -155,8 +156,9 @@ The bias and fullscale times come from the same runs on the bias branch (about 3
 signoff/pending lists every row and part that is not met or not built yet, with its reason:
 
 - the stretch rows inl_stretch and sfdr_10m_aim, which gate nothing;
-- the tone's solver comparison (`make levers`), which so far covers only a cut record at ss_cold (note "CPU time of the whole-circuit transients");
-- the tone through a package network (`make tone-supplies`), which has not run to its end.
+- the tone's solver comparison (`make levers`), which so far covers only a cut record at ss_cold (note "CPU time of the whole-circuit transients").
+
+The tone through 1 nH and 0.5 ohm in each supply pin (`make tone-supplies`, tt, outside CI) gave 70.8 dBc of SFDR, against 66.4 dBc with ideal supplies (note "Full-scale tone through the whole circuit").
 
 The CI's wall time of 61 minutes is one minute over its 60-minute budget on 8 cores.
 

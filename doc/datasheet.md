@@ -129,6 +129,6 @@ The reference design is a 12-bit DAC with 6 unary and 6 binary bits in a 0.18 um
 - Noise enters no transient. ngspice's devices are silent there, so the noise figures above are a small-signal estimate at two held codes.
 - The 66 dBc of SFDR at 10 MHz that the design budgets is not reached at every corner; the 60 dBc of the specification is. HD3 from the common-node charge is still the largest spur.
 - The array's wire resistance enters only its own DC bench (array_ground) and, through the element pattern it writes, the model. The whole-circuit benches use the array extracted with capacitance only.
-- Every bench feeds ideal supplies. The tone through a package network (1 nH and 0.5 ohm per supply pin) has not run to its end.
+- Every bench in CI feeds ideal supplies. The tone through a package network (1 nH and 0.5 ohm per supply pin, no board decoupling) gave 70.8 dBc at tt, outside CI (`make tone-supplies`).
 - Only the array is drawn. The other blocks are simulated as schematics with estimated wire loads, and the logic as kit cells with its own routed parasitics only in the flow's timing.
 - Linearity over 500 seeds, the 500-seed SFDR and the step response come from the model. The INL row scales each seed's gradient so that sequential switching along that seed's own gradient axis gives 4 LSB. With row-major sequential switching as the scale the same 500 seeds give 0.44 to 0.47 LSB, and with a quadratic gradient alone 0.65 to 0.67 LSB. Its agreement with the transistors is checked on the 64-code staircase and on 126 held-out codes at each corner, and its HD3 against the transistor tone bench at tt.

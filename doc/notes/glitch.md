@@ -33,7 +33,7 @@ The net area does not move, so the added glitch is a doublet: the output first s
 
 ### Wrong-way swing
 
-With the longer switches the output falls 0.40 LSB further from its final level between 0.57 and 0.69 ns after the clock edge, before any pair has crossed (the first crossing is at 0.67 ns). No current has been steered yet, so the swing comes from the gates' coupling into the outputs. The latch starts the rising gate of each pair about 60 ps ahead of the falling one, so that the pair crosses high. GP32 rises into OUTP through the overlap capacitance of its 16 um switch, while the binary gates GNB0 to GNB3 rise into OUTN through 17 um of switches, but more slowly (10 to 90 % in 123 to 146 ps against 98 ps for GP32, from the 10 ps run below). Their difference lowers V(OUTN) - V(OUTP). Doubling the switch width doubled that overlap capacitance, and the old 8 um switch showed no such swing at all.
+With the longer switches the output falls 0.40 LSB further from its final level between 0.57 and 0.69 ns after the clock edge, before any pair has crossed (the first crossing is at 0.67 ns). No current has been steered yet, so the swing comes from the gates' coupling into the outputs. The latch starts the rising gate of each pair about 60 ps ahead of the falling one, so that the pair crosses high. GP32 rises into OUTP through the overlap capacitance of its 16 um switch, while the binary gates GNB0 to GNB3 rise into OUTN through 17 um of switches, but more slowly (10 to 90 % in 123 to 146 ps against 98 ps for GP32, from the 10 ps run below). Their difference lowers V(OUTN) - V(OUTP). Doubling the switch width doubled that overlap capacitance. The old 8 um switch shows no such swing with the 1 ns ceiling and 0.07 LSB of it with 10 ps steps.
 
 ### Overshoot
 
@@ -63,3 +63,5 @@ The CI deck lets the error control choose the step under a 1 ns ceiling, and the
 | CPU (min) | 4.3 | 19.6 |
 
 The 1 ns ceiling draws both areas within 2 % and the peak within 0.07 LSB, so the CI figures can stand for the glitch. It misses the bottom of the short wrong-way swing by 0.18 LSB, which does not set the peak at tt. Both runs peaked at 6.49 GB.
+
+The same 10 ps deck on the tree before the switch change (commit 66e4a61, tt, 20.0 CPU minutes) reads a peak of 1.07 LSB, an impulse of 0.90 pV s and an overshoot of 0.44 LSB, against 1.00 LSB, 0.86 pV s and 0.36 LSB with the 1 ns ceiling. The old 1.00 LSB figures therefore hid a small glitch, but the growth to about 2 LSB is real at either step.

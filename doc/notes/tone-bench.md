@@ -34,4 +34,18 @@ HD3 sets SFDR at every corner and grows from ss_cold to ff_hot, so ff_hot is the
 
 ## Supplies through the package
 
-`make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each of AVDD, AVSS, DVDD and DVSS (benches/package.inc). It has no figures yet. Two runs were stopped without finishing, after 40 and 36 CPU minutes, nearly twice the time of the run with ideal supplies, to leave memory for other runs. Its full CPU time is not known yet.
+`make tone-supplies` runs the tone at tt with 1 nH and 0.5 ohm in series with each of AVDD, AVSS, DVDD and DVSS and no decoupling on the board side (benches/package.inc), on the full 765.5 ns record. Run `signoff sim benches/supplies.toml tone_supplies --corner tt --out build/tone_supplies/run` (transistors, extracted array, logic under d_cosim, this tree):
+
+| figure | ideal supplies (CI) | through the package |
+|---|---|---|
+| SFDR, period integrals (dBc) | 66.4 | 70.80 |
+| HD3 (dBc) | -66.4 | -70.80 |
+| HD2 (dBc) | -82.2 | -78.97 |
+| HD5 (dBc) | -87.7 | -81.64 |
+| largest spur | bin 21 (HD3) | bin 21 (HD3) |
+| SFDR from the settled samples (dBc) | 72.8 | 72.44 |
+| fundamental (mV) | | 488.8 |
+
+The ideal-supply column is the CI run that the README records. The package leaves the 60 dBc row met with 10.8 dB to spare. HD3 is 4.4 dB lower through the package and HD2 and HD5 3 to 6 dB higher, all still well below the limit. We have not analysed why HD3 falls. The settled samples agree with the ideal supplies within 0.4 dB, so the package adds no static error.
+
+The supply inductors ring at every clock edge, so the run needs 21,848 accepted and 8,600 rejected time points, against 6,210 and 949 with ideal supplies. It took 70.6 CPU minutes and peaked at 5.34 GB, so it stays outside CI. Two earlier runs on the tree before the logic ran under d_cosim were stopped after 40 and 36 CPU minutes to leave memory for other runs.
