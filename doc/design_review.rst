@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any circuit was drawn, and again after the first circuit was measured. A third set of cases came from a review of the specification and the plan. Each row gives the failing case, its severity, the fix (or why there is none), the test or run that covers it, and the result in the current tree. Figures come from the schematic unless a row says otherwise.
+The plan was reviewed by reading before any circuit was drawn, and again after the first circuit was measured. A third set of cases came from a review of the specification and the plan. The E rows come from a review of the plan beyond the specification. Each row gives the failing case, its severity, the fix (or why there is none), the test or run that covers it, and the result in the current tree. Figures come from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,21 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - The model bench also solves the 126 codes 16k - 1 and 16k and predicts them from code-0 parameters alone. It prints the INL 99th percentile with the row-major scale and with a quadratic-only gradient. ``make tone-supplies`` runs the tone with 1 nH and 0.5 ohm in each supply pin.
      - Row ``heldout_agreement`` (at most 0.3 LSB) at every corner, and the printed INL figures.
      - Held-out codes and conventions met: rms 0.0003 to 0.0005 LSB. INL 99th percentile 0.405 to 0.444 LSB with the row-major scale and 1.04 LSB with a quadratic gradient alone, against 0.335 to 0.379 LSB for the locked convention; the quadratic-only figure rose from 0.65 LSB with the array's new aspect ratio. The pitch is now set by the drawn tracks (see D4). The tone through the package has not run to its end (listed in signoff/pending).
+   * - E1
+     - The stretch row (INL at most 0.3 LSB) needs a unit spread near 0.3 % at ss_cold, where the model reads 0.55 %, so about 2.8 times the unit area. On today's outline every bus would grow to about twice its length, and C_com from 1.06 pF to 1.5 to 1.9 pF at ss_hot, which puts SFDR at 10 MHz near the 60 dBc of the specification.
+     - serious
+     - Trade on the model bench before drawing: unit area, pitch and outline, track capacitance, trunk placement and switch length, each trial at the four corners and at ss_hot with IREF 10 % high. The chosen unit (W 8.94 um, L 9.30 um, 3.2 times today's area) lies on its side with the trunks in a channel between columns 16 and 17, which keeps each source's tracks near today's length, and the cascode stays at W 5 um. A project row holds C_com at ss_hot to the chosen 1.10 pF, so later drawing cannot add to it unseen.
+     - ``make array-trade`` (model, today's extraction resized, bus capacitance scaled from the extracted 0.286 fF/um of track and 0.234 fF/um of trunk). Row ``common_node_capacitance`` at ss_hot in CI.
+     - Trade done, drawing open. The chosen trial gives 0.260 to 0.286 LSB and 64.3 to 68.6 dBc with C_com 1.094 pF at ss_hot, and still 63.1 dBc with its bus 20 % above the estimate; upright cells with the trunks at the edge missed both rows (note "Array trade for the stretch INL row"). The array is not redrawn yet, so inl_stretch still reads 0.330 to 0.379 LSB and stays in signoff/pending with array_redraw. C_com reads 1.061 pF at ss_hot against the 1.10 pF row on today's array.
+   * - E5
+     - While VCAS is still low, IREF has no sink and charges VBN to 1.41 to 1.43 V. When the cascodes turn on, the array draws up to 2.4 times its settled current and, at code 1023, OUTP falls to 0.33 V. A row on the start-up time alone passes.
+     - serious
+     - Eight diode-connected devices in dac_bias carry IREF into the reference copies until VCAS is up, and sit 0.24 to 0.35 V below threshold afterwards (7 to 70 nA in all, VBN moved by less than 1 uV). The start-up deck now steers the lumped array through its switches into the loads at code 1023.
+     - Startup bench at every corner and at the 17 crossings, row ``startup_current`` (peak AVDD current at most 1.5 times settled), with peak VBN and lowest OUTP printed. The start-up fault still fails ``startup_time``.
+     - Met on the schematic: ratio 1.033 to 1.036 at the four corners and 1.029 to 1.036 at the crossings, VBN at most 64 mV above its operating point, OUTP at most 22 mV below its settled value, start-up 31.4 to 42.3 us (note "Power-up current"). No sleep mode exists yet, so the wake is not run (startup_wake in signoff/pending).
+   * - E6
+     - The tone at ss_hot and ff_hot was recorded only on the former pitch. The 511 to 512 glitch grew from 1.0 to 2.1 LSB with no analysis and no impulse area. The datasheet's gradient-convention figures were the former pitch's. There was no noise figure.
+     - minor
+     - ``make tone-corners`` rerun on the final tree. The settle bench prints the glitch impulse in pV s. The datasheet takes the convention figures of the CI run. A .noise bench of the DC core gives the output current noise at codes 512 and 1023.
+     - ``make tone-corners`` (outside CI), ``make glitch-10p`` against the settle bench at tt, the noise bench at every corner in CI.
+     - Met on transistors: ``make tone-corners`` on this tree gives 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot (run build/tone_corners), and CI 66.4 dBc at tt, so the 66 dBc aim is missed only at ss_hot. Glitch at tt 2.01 LSB and 1.60 pV s, against 1.94 LSB and 1.57 pV s with ``tran 10p``; the growth comes from the gates' coupling through the wider switches and the binary pairs' later crossing (note "Glitch of the 511 to 512 step"). Convention figures 0.405 to 0.444 LSB row-major and 1.037 to 1.043 LSB quadratic alone. Noise 45.5 to 53.7 pA/sqrt(Hz) at code 512 and up to 212.8 pA/sqrt(Hz) at code 1023 and 1 MHz, where the shared bias adds its own (note "Output current noise"). ngspice's transient is noiseless, so no transient bench sees it.
