@@ -108,15 +108,10 @@ def bus_wiring(netlist_text):
     """Extracted capacitance of each bus to everything else, and between each pair of buses, in F."""
     totals = {port: 0.0 for port in PORTS}
     pairs = {}
-    inside = False
-    for line in model_bench.logical_lines(netlist_text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
-            inside = True
-        elif keyword == ".ends" and inside:
-            break
-        elif inside and keyword.startswith("c"):
+    try:
+        for line, fields in model_bench.array_lines(netlist_text):
+            if not fields[0].lower().startswith("c"):
+                continue
             value = model_bench.spice_value(fields[3]) if len(fields) > 3 else None
             if value is None or not 0.0 <= value < 1e-9:
                 raise TradeError(f"unparsed capacitor line: {line}")
@@ -126,8 +121,8 @@ def bus_wiring(netlist_text):
             if len(ends) == 2:
                 key = tuple(sorted(ends))
                 pairs[key] = pairs.get(key, 0.0) + value
-    if not inside:
-        raise TradeError("no dac_array subcircuit in the netlist")
+    except model_bench.BenchError as error:
+        raise TradeError(str(error)) from None
     return totals, pairs
 
 

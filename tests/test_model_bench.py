@@ -546,3 +546,18 @@ def test_trial_options_checked_before_any_simulation(tmp_path, capsys):
     for option in (["--trial-unit", "5"], ["--bus-scale", "0"], ["--pitch", "7,-1"], ["--switch-length", "9"]):
         assert model_bench.main(["--work", str(tmp_path), "--element-pattern", str(pattern)] + option) == 1
         assert capsys.readouterr().err.startswith("model bench:")
+
+
+def test_array_lines_keep_only_the_array():
+    text = "\n".join([
+        ".subckt other A B", "C1 A B 1f", ".ends",
+        ".subckt dac_array S1 VBN", "C2 S1 0 2f", "+ m=1", ".ends",
+        "C3 S1 0 3f",
+    ])
+    lines = [line for line, _ in model_bench.array_lines(text)]
+    assert lines == ["C2 S1 0 2f m=1"]
+
+
+def test_array_lines_refuse_a_netlist_without_the_array():
+    with pytest.raises(model_bench.BenchError):
+        list(model_bench.array_lines(".subckt other A B\nC1 A B 1f\n.ends\n"))

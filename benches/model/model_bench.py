@@ -56,21 +56,25 @@ def logical_lines(text):
     return lines
 
 
-def array_elements(netlist_text):
-    """Unit-source device names of dac_array, by the bus that their cascode drains onto."""
-    body = None
+def array_lines(netlist_text):
+    """Each logical line of the dac_array subcircuit, with its fields."""
+    found = False
     for line in logical_lines(netlist_text):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
-            body = []
-        elif keyword == ".ends" and body is not None:
-            break
-        elif body is not None:
-            body.append(fields)
-    if body is None:
+            found = True
+        elif keyword == ".ends" and found:
+            return
+        elif found:
+            yield line, fields
+    if not found:
         raise BenchError("no dac_array subcircuit in the netlist")
 
+
+def array_elements(netlist_text):
+    """Unit-source device names of dac_array, by the bus that their cascode drains onto."""
+    body = [fields for _, fields in array_lines(netlist_text)]
     sources = {}
     cascodes = {}
     for fields in body:
@@ -129,15 +133,8 @@ def bus_capacitance(netlist_text):
     the bus's own here."""
     to_others = {bus: 0.0 for bus in COMMON_BUSES}
     to_buses = {bus: 0.0 for bus in COMMON_BUSES}
-    inside = False
-    for line in logical_lines(netlist_text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
-            inside = True
-        elif keyword == ".ends" and inside:
-            break
-        elif inside and keyword.startswith("c"):
+    for line, fields in array_lines(netlist_text):
+        if fields[0].lower().startswith("c"):
             if len(fields) < 4:
                 raise BenchError(f"unparsed capacitor line: {line}")
             ends = [node for node in fields[1:3] if node in to_others]
@@ -268,26 +265,11 @@ HEADROOM_GROUPS = ("source", "cascode", "switch")
 def headroom_devices(netlist_text, elements):
     """Unit source and cascode of the first element of each checked bus in dac_array."""
     cascodes = {}
-    inside = False
-    for line in logical_lines(netlist_text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
-            inside = True
-        elif keyword == ".ends" and inside:
-            break
-        elif inside and DEVICE in fields and fields[2] == "VCAS":
-            cascodes[fields[3]] = fields[0]
     sources = {}
-    inside = False
-    for line in logical_lines(netlist_text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "dac_array":
-            inside = True
-        elif keyword == ".ends" and inside:
-            break
-        elif inside and DEVICE in fields and fields[2] == "VBN":
+    for _, fields in array_lines(netlist_text):
+        if DEVICE in fields and fields[2] == "VCAS":
+            cascodes[fields[3]] = fields[0]
+        elif DEVICE in fields and fields[2] == "VBN":
             sources[fields[0]] = fields[1]
     checked = []
     for bus in HEADROOM_BUSES:
