@@ -210,7 +210,7 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - serious
      - Trade on the model bench before drawing: unit area, pitch and outline, track capacitance, trunk placement and switch length, each trial at the four corners and at ss_hot with IREF 10 % high. The chosen unit (W 8.94 um, L 9.30 um, 3.2 times today's area) lies on its side with the trunks in a channel between columns 16 and 17, which keeps each source's tracks near today's length, and the cascode stays at W 5 um. A project row holds C_com at ss_hot to the chosen 1.10 pF, so later drawing cannot add to it unseen.
      - ``make array-trade`` (model, today's extraction resized, bus capacitance scaled from the extracted 0.286 fF/um of track and 0.234 fF/um of trunk). Row ``common_node_capacitance`` at ss_hot in CI.
-     - Trade done, drawing open. The chosen trial gives 0.260 to 0.286 LSB and 64.3 to 68.6 dBc with C_com 1.094 pF at ss_hot, and still 63.1 dBc with its bus 20 % above the estimate; upright cells with the trunks at the edge missed both rows (note "Array trade for the stretch INL row"). The array is not redrawn yet, so inl_stretch still reads 0.330 to 0.379 LSB and stays in signoff/pending with array_redraw. C_com reads 1.061 pF at ss_hot against the 1.10 pF row on today's array.
+     - Trade done, drawing open. The chosen trial gives 0.260 to 0.286 LSB and 64.3 to 68.6 dBc with C_com 1.094 pF at ss_hot, and still 63.1 dBc with its bus 20 % above the estimate; upright cells with the trunks at the edge missed both rows (note "Array trade for the stretch INL row"). The array is not redrawn yet, so inl_stretch still reads 0.330 to 0.379 LSB and stays in signoff/pending with array_redraw. C_com reads 1.059 pF at ss_hot against the 1.10 pF row on today's array in the clean-clone CI run.
    * - E5
      - While VCAS is still low, IREF has no sink and charges VBN to 1.41 to 1.43 V. When the cascodes turn on, the array draws up to 2.4 times its settled current and, at code 1023, OUTP falls to 0.33 V. A row on the start-up time alone passes.
      - serious
@@ -221,5 +221,5 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - The tone at ss_hot and ff_hot was recorded only on the former pitch. The 511 to 512 glitch grew from 1.0 to 2.1 LSB with no analysis and no impulse area. The datasheet's gradient-convention figures were the former pitch's. There was no noise figure.
      - minor
      - ``make tone-corners`` rerun on the final tree. The settle bench prints the glitch impulse in pV s. The datasheet takes the convention figures of the CI run. A .noise bench of the DC core gives the output current noise at codes 512 and 1023.
-     - ``make tone-corners`` (outside CI), ``make glitch-10p`` against the settle bench at tt, the noise bench at every corner in CI.
+     - ``make tone-corners`` (outside CI), ``make glitch-10p`` against the settle bench at tt, the noise bench at every corner (``signoff sim signoff/dac.toml noise``, outside CI, since no row reads it).
      - Met on transistors: ``make tone-corners`` on this tree gives 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot (run build/tone_corners), and CI 66.4 dBc at tt, so the 66 dBc aim is missed only at ss_hot. Glitch at tt 2.01 LSB and 1.60 pV s, against 1.94 LSB and 1.57 pV s with ``tran 10p``; the growth comes from the gates' coupling through the wider switches and the binary pairs' later crossing (note "Glitch of the 511 to 512 step"). Convention figures 0.405 to 0.444 LSB row-major and 1.037 to 1.043 LSB quadratic alone. Noise 45.5 to 53.7 pA/sqrt(Hz) at code 512 and up to 212.8 pA/sqrt(Hz) at code 1023 and 1 MHz, where the shared bias adds its own (note "Output current noise"). ngspice's transient is noiseless, so no transient bench sees it.

@@ -30,21 +30,21 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each with `-j 3`. Both ended SIGNOFF PASS. In every bench dac_array is its extracted layout (Magic, capacitance only) and the other blocks are their transistor schematics, with the logic as sky130_fd_sc_hd cells at transistor level, except in the staircase and tone benches, where the logic's RTL runs under d_cosim and drives every latch through a kit buffer cell (note "CPU time of the whole-circuit transients"). signoff's table calls such rows "met on the schematic", because not every block is drawn. Model rows come from the model bench, which simulates its own blocks at each corner and then runs the SystemVerilog model over 500 seeds.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree, which calls `signoff run signoff/dac_array.toml` with `-j 8` and `signoff run signoff/dac.toml` with `-j 3`, each taken from the free memory. Both ended SIGNOFF PASS. In every bench dac_array is its extracted layout (Magic, capacitance only) and the other blocks are their transistor schematics, with the logic as sky130_fd_sc_hd cells at transistor level, except in the staircase and tone benches, where the logic's RTL runs under d_cosim and drives every latch through a kit buffer cell (note "CPU time of the whole-circuit transients"). signoff's table calls such rows "met on the schematic", because not every block is drawn. Model rows come from the model bench, which simulates its own blocks at each corner and then runs the SystemVerilog model over 500 seeds.
 
 Both SFDR figures, on the model and on transistors, are taken from each clock period's integral of V(OUTN) - V(OUTP), which is what a spectrum analyser sees below half the sample rate. The switches are now drawn at L 0.3 um and the array at a pitch of 7 x 20.5 um, which raised 1 + A of the switch from 9 to 22 to 62 to 76 and cut the common-node capacitance from 1.18 to 1.24 pF to 0.98 to 1.06 pF (note "Output stage for 10 MHz SFDR"). The 511 to 512 step settles in 0.87 to 2.12 ns; the glitch peak grew to 2.0 LSB at tt, through the gates' coupling into the outputs across the wider switches, the binary pairs crossing 13 to 26 ps after switch 32, and the lighter buses of the new pitch (note "Glitch of the 511 to 512 step"). No row judges it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| unit_sigma, sigma(I)/I over 30 fixed-seed samples | at most 1.0 % | 0.437 % | | | | extracted array, mismatch bench, in both configurations |
+| unit_sigma, sigma(I)/I over 30 fixed-seed samples | at most 1.0 % | 0.338 % | | | | extracted array, mismatch bench, in both configurations |
 | staircase, worst settled sample of the 64-code MSB staircase (LSB) | at most 1 | 0.0035 | 0.0050 | 0.0071 | 0.0029 | extracted array, staircase bench, logic under d_cosim |
 | settling, 511 to 512 into 0.5 LSB (ns) | at most 8 | 1.06 | 2.12 | 1.40 | 0.87 | extracted array, settle bench |
 | power at 100 MS/s (mW) | at most 48 | 19.56 | | | | extracted array, whole bench |
 | function_typical, worst settled sample of 24 ten-bit codes (LSB) | at most 1 | 0.0031 | | | | extracted array, whole bench |
 | inl, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.379 | 0.335 | 0.337 | model, model bench |
 | dnl, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.149 | 0.154 | 0.145 | 0.145 | model, model bench |
-| sfdr_10m, 1st percentile of 500 seeds, from period integrals (dBc) | at least 60 | 67.7 | 67.2 | 65.0 | 68.4 | model, model bench |
-| model_agreement, rms against the transistors' 64-code DC staircase (LSB) | at most 0.3 | 0.0002 | 0.0003 | 0.0004 | 0.0003 | model and extracted array, model bench |
+| sfdr_10m, 1st percentile of 500 seeds, from period integrals (dBc) | at least 60 | 67.8 | 67.3 | 65.1 | 68.5 | model, model bench |
+| model_agreement, rms against the transistors' 64-code DC staircase (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0003 | 0.0002 | model and extracted array, model bench |
 | inl_stretch (LSB) | at most 0.3, stretch | 0.352 | 0.379 | 0.335 | 0.337 | model, missed, gates nothing |
 | sfdr_1m_stretch, from period integrals (dBc) | at least 70, stretch | 73.1 | 71.8 | 73.8 | 73.8 | model, gates nothing |
 | logic_bench, logic_codes, logic_reset | 0, at least 64, 0 | 0, 64, 0 | | | | Icarus: RTL and model, reset test on RTL and kit-cell netlist |
@@ -56,11 +56,11 @@ The project's own rows, from the same run:
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
 | sfdr_tone, full-scale 10.94 MHz tone through the whole circuit, from period integrals (dBc) | at least 60 | 66.4 | | | | extracted array, tone bench, logic under d_cosim |
-| sfdr_10m_aim, the model's 10 MHz SFDR against the budget's 66 dBc (dBc) | at least 66, stretch | 67.7 | 67.2 | 65.0 | 68.4 | model, missed at ss_hot, gates nothing |
+| sfdr_10m_aim, the model's 10 MHz SFDR against the budget's 66 dBc (dBc) | at least 66, stretch | 67.8 | 67.3 | 65.1 | 68.5 | model, missed at ss_hot, gates nothing |
 | tone_hd3, its third harmonic (dBc) | at most -60 | -66.4 | | | | extracted array, tone bench |
-| model_tone_hd3, the model's third harmonic on the same record (dBc) | at most -60 | -66.5 | | | | model, model bench |
-| tone_agreement_db, the two HD3 figures apart (dB), a goal | at most 3 | 0.04 | | | | model and extracted array |
-| heldout_agreement, 126 DC codes predicted from code 0 alone, rms (LSB) | at most 0.3 | 0.0003 | 0.0003 | 0.0005 | 0.0003 | model and extracted array, model bench |
+| model_tone_hd3, the model's third harmonic on the same record (dBc) | at most -60 | -66.6 | | | | model, model bench |
+| tone_agreement_db, the two HD3 figures apart (dB), a goal | at most 3 | 0.14 | | | | model and extracted array |
+| heldout_agreement, 126 DC codes predicted from code 0 alone, rms (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0004 | 0.0002 | model and extracted array, model bench |
 | full-scale current through OUTP, every source on OUTP (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
 | full-scale current through OUTN, every source on OUTN (mA) | 9.8 to 10.2 | 10.000 | 9.998 | 9.998 | 10.002 | fullscale bench |
 | unit source Vds - Vdsat, codes 0 and 1023 (mV) | at least 50 | 146 | 144 | 170 | 140 | bias bench |
@@ -68,7 +68,9 @@ The project's own rows, from the same run:
 | weight-16 switch Vds - Vdsat, codes 0 and 1023 (mV) | at least 0 | 310 | 309 | 150 | 316 | bias bench |
 | bias_saturation, the bias block's own devices, Vds - Vdsat (mV) | at least 50 | 146 | 120 | 173 | 137 | bias bench |
 | vcas_diode_current, the VCAS diode's current over 2 x IREF / 8 | 0.95 to 1.05 | 1.001 | 0.984 | 0.986 | 1.011 | bias bench |
-| startup_time, IREF's arrival to VBN and VCAS within 1 %, from zero (us) | at most 100 | 22.2 | 22.6 | 32.6 | 22.3 | startup bench |
+| startup_time, IREF's arrival to VBN and VCAS within 1 %, from zero (us) | at most 100 | 35.3 | 31.4 | 42.3 | 38.1 | startup bench |
+| startup_current, peak AVDD current during power-up at code 1023 over its settled value | at most 1.5 | 1.036 | 1.035 | 1.033 | 1.036 | startup bench, lumped array with its switches and loads |
+| common_node_capacitance, C_com of a weight-16 source (pF) | at most 1.10, at ss_hot | | | 1.059 | | model, model bench |
 | switch gates' crossing level when GP rises (fraction of the swing) | at least 0.55 | 0.822 | 0.812 | 0.846 | 0.813 | crossing bench |
 | switch gates' crossing level when GP falls (fraction of the swing) | at least 0.55 | 0.793 | 0.774 | 0.813 | 0.788 | crossing bench |
 | elements off their assigned bus | at most 0 | 0 | | | | element checker on the extracted array, signoff/dac_array.toml |
@@ -91,24 +93,25 @@ Printed for information by the same run:
 | figure | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
 | one LSB of V(OUTN) - V(OUTP) (mV) | 0.973 | 1.061 | 1.185 | 0.896 | settle |
-| VBN kick at the first judged sample (uV, bound 20) | -5.4 | -5.2 | -8.3 | -7.4 | settle, staircase |
-| VCAS kick at the first judged sample (mV, bound 2) | -0.07 | -0.05 | -0.09 | -0.10 | settle, staircase |
-| largest distance from the final level during the 511 to 512 step (LSB) | 1.00 | 1.74 | 1.00 | 1.00 | settle |
-| lowest common node during the 511 to 512 step (V) | 0.871 | 0.628 | 0.679 | 1.105 | settle |
-| spread of switch-gate crossing times, switches 32, B0, B3 (ps) | 13 | 17 | 17 | 12 | settle |
+| VBN kick at the first judged sample of the settle bench (uV, bound 20) | -1.7 | -2.0 | -3.8 | -1.6 | settle |
+| VCAS kick at the first judged sample of the settle bench (mV, bound 2) | -0.017 | -0.017 | -0.033 | -0.016 | settle |
+| largest distance from the final level during the 511 to 512 step (LSB) | 2.01 | 2.15 | 1.67 | 1.99 | settle |
+| glitch impulse of the 511 to 512 step, area of the error outside 0.5 LSB, and its net area (pV s) | 1.60, -0.77 | 2.29, -1.13 | 2.37, -1.34 | 1.27, -0.52 | settle |
+| lowest common node during the 511 to 512 step (V) | 0.843 | 0.638 | 0.683 | 1.039 | settle |
+| spread of switch-gate crossing times, switches 32, B0, B3 (ps) | 26 | 31 | 39 | 24 | settle |
 | lowest common node during the crossing steps (V) | 0.890 | 0.649 | 0.697 | 1.134 | crossing |
 | latch delay, CK to the gates' crossing (ns) | 0.64 | 0.98 | 0.92 | 0.49 | crossing |
 | VCAS, VBN (V) | 1.167, 0.827 | 1.163, 0.853 | 1.243, 0.839 | 1.160, 0.804 | bias |
-| unit current, mean of 1024 elements with the kit's mismatch (uA) | 9.806 | 9.811 | 9.800 | 9.804 | model |
-| unit spread of the same 1024 elements (%) | 0.455 | 0.549 | 0.398 | 0.401 | model |
-| element output resistance through its switch (Gohm) | 2.00 | 2.04 | 0.95 | 1.37 | model |
-| step delay from CK rising and time constant (ns) | 0.32, 0.19 | 0.56, 0.17 | 0.49, 0.22 | 0.17, 0.27 | model |
-| common-node capacitance of a weight-16 source, with its bus coupling (pF) | 1.010 | 1.049 | 1.061 | 0.979 | model |
-| switch gain 1 + A at mid-scale, weight 16 | 69.3 | 75.8 | 62.0 | 66.0 | model |
-| HD3 of a 10 MHz and a 1 MHz tone, no element error (dBc) | -68.8, -92.2 | -68.5, -91.7 | -65.6, -87.2 | -69.4, -93.3 | model |
-| HD3 on the tone bench's record (dBc) | -66.5 | -66.2 | -63.8 | -66.9 | model |
+| unit current, mean of 1024 elements with the kit's mismatch (uA) | 9.804 | 9.808 | 9.799 | 9.802 | model |
+| unit spread of the same 1024 elements (%) | 0.455 | 0.549 | 0.397 | 0.401 | model |
+| element output resistance through its switch (Gohm) | 6.96 | 5.86 | 2.21 | 6.85 | model |
+| step delay from CK rising and time constant (ns) | 0.42, 0.11 | 0.64, 0.12 | 0.59, 0.16 | 0.33, 0.10 | model |
+| common-node capacitance of a weight-16 source, with its bus coupling (pF) | 1.010 | 1.048 | 1.059 | 0.979 | model |
+| switch gain 1 + A at mid-scale, weight 16 | 69.5 | 76.0 | 62.3 | 66.2 | model |
+| HD3 of a 10 MHz and a 1 MHz tone, no element error (dBc) | -68.9, -92.5 | -68.6, -91.9 | -65.8, -87.4 | -69.5, -93.5 | model |
+| HD3 on the tone bench's record (dBc) | -66.6 | -66.3 | -64.0 | -67.0 | model |
 | INL 99th percentile with the row-major scale and with a quadratic gradient alone (LSB) | 0.417, 1.039 | 0.444, 1.043 | 0.405, 1.037 | 0.406, 1.037 | model |
-| INL 99th percentile with the layout's own pattern in place of the seeded gradient, and with both (LSB) | 0.232, 0.351 | 0.280, 0.378 | 0.202, 0.335 | 0.204, 0.336 | model, pattern from array/element_pattern.csv |
+| INL 99th percentile with the layout's own pattern in place of the seeded gradient, and with both (LSB) | 0.232, 0.351 | 0.280, 0.379 | 0.203, 0.335 | 0.205, 0.336 | model, pattern from array/element_pattern.csv |
 | INL of the gradient alone, 99th percentile, own-axis and row-major scale (LSB) | 0.251, 0.371 | | | | model, the same at every corner |
 | tone: HD2, HD5, and SFDR from settled samples and from the ideal codes (dBc) | -82.2, -87.7, 72.8, 72.8 | | | | tone |
 
@@ -124,9 +127,19 @@ The drawn array (array/draw_array.py, plotted by array/plot_array.py):
 
 The bias, fullscale, crossing and startup benches at twelve crossings of process, temperature, passives and 1.62 V outside the locked corners, and at IREF 10 % low and high, meet every row, and so does the settle bench at the first four of those crossings (settling 1.04 to 2.08 ns, VBN kick within 4.3 uV); doc/crossings.md has the tables. The full-scale rows read 9.0 and 11.0 mA at the IREF ends by construction, since full scale is 1023 x IREF / 8.
 
+### Review findings E1, E5 and E6
+
+The fourth design review, on the plan beyond the specification, asked for these tests (doc/design_review.rst has every row).
+
+| finding | test or run | result |
+|---|---|---|
+| E1. The stretch INL row needs about 2.8 times the unit area, and longer buses would cost SFDR through the common-node capacitance | `make array-trade`: the model bench on today's array and 14 trials at the four corners and at ss_hot with IREF 10 % high (model, today's extraction resized, bus capacitance scaled from its extracted capacitance per um); row common_node_capacitance at ss_hot in CI | The chosen trial (unit W 8.94 um, L 9.30 um on its side, trunks in a channel between columns 16 and 17) gives 0.260 to 0.286 LSB and at least 64.3 dBc with C_com 1.094 pF at ss_hot (note "Array trade for the stretch INL row"). It is not drawn yet, so inl_stretch still reads 0.335 to 0.379 LSB and stays pending. C_com reads 1.059 pF against the 1.10 pF row in this CI run |
+| E5. Power-up overshot VBN to 1.41 V and drew about 2.4 times full scale | startup bench at code 1023 with the switches and loads, row startup_current at every corner in CI and at the 17 crossings (run build/crossings_bias, note "Power-up current") | Met after eight start-up diodes were added to dac_bias: peak AVDD current 1.033 to 1.036 times settled at the corners and 1.029 to 1.036 at the crossings, VBN at most 64 mV above its operating point. The start-up fault still fails startup_time. Wake from sleep is not run, since no sleep mode exists |
+| E6. The tone at ss_hot and ff_hot on the final tree, the glitch area, the datasheet's convention figures and a noise figure | `make tone-corners` (run build/tone_corners), the settle bench's glitch impulse and `make glitch-10p`, the noise bench at every corner (`signoff sim signoff/dac.toml noise`, outside CI, since no row reads it) | Tone 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot on this tree (transistors, extracted array, outside CI). Glitch at tt 1.60 pV s (1.57 pV s with `tran 10p`, note "Glitch of the 511 to 512 step"). Output noise in the datasheet (note "Output current noise") |
+
 ### CPU time and memory
 
-Each ngspice run uses one thread. All of `.ci/run` took 142 CPU minutes (/usr/bin/time: 8,275 s user and 245 s system), within the budget of 200, and 61 minutes of wall time with three runs side by side, one minute over the budget of 60 minutes on 8 cores. The long benches run first, the unit tests run beside the sign-off runs, the model is built with Verilator (note "CPU time of the model bench"), and the staircase and tone run the logic under d_cosim. The figures below are from the runs of the helpers that measured each change, at tt unless stated; the CI run prints no per-bench CPU time for every bench.
+Each ngspice run uses one thread. All of `.ci/run` on a clean clone of this tree took 201 CPU minutes (/usr/bin/time: 11,698 s user and 354 s system) and 82 minutes of wall time, over both budgets (200 CPU minutes, 60 minutes on 8 cores). Other simulations shared the machine during that run (layout checks of the array drawing, and two model and bias runs near its end), and each whole-circuit run took 1.3 to 1.7 times its time in the previous clean-clone run (staircase 13.6 to 15.9 min against 11.8 min at tt, settle 5.5 to 6.3 min against 3.6 to 4.1 min, tone 20.1 min against 13.2 min). The array's configuration now runs with `-j 8` and took 7.5 minutes. The tone at tt started only after the four staircase and four settle runs and the whole run, and ran alone for its last 17 minutes, which set the end of the wall time. The budget is not shown to hold, and is listed in signoff/pending until a CI run on an otherwise idle machine, with the tone started first, measures it. The unit tests run beside the sign-off runs, the model is built with Verilator (note "CPU time of the model bench"), and the staircase and tone run the logic under d_cosim. The figures below are from the runs that measured each change, at tt unless stated; the CI run prints no per-bench CPU time for every bench.
 
 | bench | what runs | CPU per run | peak memory per run | runs in CI |
 |---|---|---|---|---|
@@ -134,7 +147,7 @@ Each ngspice run uses one thread. All of `.ci/run` took 142 CPU minutes (/usr/bi
 | bias | two DC points of the same core with element replicas | about 30 s | 2.25 GB | 4 corners |
 | fullscale | two DC points of the same core | about 30 s | 2.25 GB | 4 corners |
 | startup | dac_bias, the lumped array with its switches at code 1023 and the loads, 1 ms from zero | 11 s | 0.23 GB | 4 corners, and 4 more under the start-up fault |
-| noise | .noise of bias, array, switches and loads at codes 512 and 1023, 1 and 10 MHz | 45 to 60 s | 2.25 GB | 4 corners |
+| noise | .noise of bias, array, switches and loads at codes 512 and 1023, 1 and 10 MHz | 45 to 60 s | 2.25 GB | none: no row reads it, so signoff skips it; `signoff sim signoff/dac.toml noise` runs it |
 | crossing | one latch, one weight-16 switch with 16 elements, bias, clock buffer and loads, 32 ns | 2 to 3 s | 0.15 GB | 4 corners, and 4 more under each of the two crossing faults |
 | settle | whole circuit, 95.5 ns | 3.6 to 4.1 min | 6.5 GB | 4 corners |
 | staircase | whole circuit with the logic under d_cosim, 685.5 ns | 11.8 min (tt) | 5.34 GB | 4 corners |
@@ -162,7 +175,7 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 
 The tone through 1 nH and 0.5 ohm in each supply pin (`make tone-supplies`, tt, outside CI) gave 70.8 dBc of SFDR, against 66.4 dBc with ideal supplies (note "Full-scale tone through the whole circuit").
 
-The CI's wall time of 61 minutes is one minute over its 60-minute budget on 8 cores.
+The CI run of this tree took 201 CPU minutes and 82 minutes of wall time, over both budgets, on a shared machine (see above).
 
 ## Tools
 

@@ -27,7 +27,7 @@ We run the bias and fullscale benches (dac_bias, dac_array, dac_switch, dac_load
 
 ## Results
 
-The tables were written by scripts/crossings_table.py from the runs build/crossings and build/crossings_iref, on the tree with the switches at L 0.3 um (the same commands as `make crossings`, two runs at a time). The array was then still drawn at its first pitch, which changes only capacitance, and none of these benches is a transient of the array. The status column is signoff's over all corners of one run, and it calls the rows "met on the schematic" because only the array is drawn. Rows marked information are printed figures with no limit.
+The tables were written by scripts/crossings_table.py from the runs build/crossings and build/crossings_iref, on the tree with the switches at L 0.3 um (the same commands as `make crossings`, two runs at a time). The array was then still drawn at its first pitch, which changes only capacitance, and none of these benches is a transient of the array. The start-up diodes of dac_bias (note "Power-up current") came later. The startup_time, startup_current, bias_saturation and vcas_diode_current rows were then rerun with the diodes in place by `signoff sim benches/crossings.toml bias startup` at all 17 corners (run build/crossings_bias, schematic), and those rows are taken from that run. The diodes moved the bias bench's figures in the fourth digit at most, so the other rows stand. The status column is signoff's over all corners of one run, and it calls the rows "met on the schematic" because only the array is drawn. Rows marked information are printed figures with no limit.
 
 | row | limit | ss_cold_rlow | ss_hot_rlow | ff_hot_1v62 | ff_hot_1v62_rhigh | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -41,8 +41,9 @@ The tables were written by scripts/crossings_table.py from the runs build/crossi
 | switch_saturation_1023 | at least 0 | 0.4397 | 0.2956 | 0.2705 | 0.1253 | V | met on the schematic |
 | crossing_rise | at least 0.55 | 0.8121 | 0.8456 | 0.8246 | 0.8246 | ratio | met on the schematic |
 | crossing_fall | at least 0.55 | 0.7741 | 0.8131 | 0.7978 | 0.7978 | ratio | met on the schematic |
-| startup_time | at most 100 | 22.46 | 32.83 | 28.06 | 27.58 | us | met on the schematic |
-| bias_saturation | at least 0.05 | 0.1202 | 0.1725 | 0.1317 | 0.1317 | V | met on the schematic |
+| startup_time | at most 100 | 31.37 | 42.31 | 38.31 | 38.31 | us | met on the schematic |
+| startup_current | at most 1.5 | 1.035 | 1.033 | 1.03 | 1.03 | ratio | met on the schematic |
+| bias_saturation | at least 0.05 | 0.1202 | 0.1725 | 0.1318 | 0.1318 | V | met on the schematic |
 | vcas_diode_current | at least 0.95, at most 1.05 | 0.9843 | 0.9857 | 0.9937 | 0.9937 | ratio | met on the schematic |
 | bias.vcas_v | | 1.163 | 1.243 | 1.153 | 1.153 | | information |
 | bias.vbn_v | | 0.8527 | 0.8388 | 0.8039 | 0.8039 | | information |
@@ -61,9 +62,10 @@ The tables were written by scripts/crossings_table.py from the runs build/crossi
 | switch_saturation_1023 | at least 0 | 0.2691 | 0.1099 | 0.3244 | 0.165 | 0.3994 | 0.2553 | 0.4548 | 0.3105 | V | met on the schematic |
 | crossing_rise | at least 0.55 | 0.7654 | 0.802 | 0.8372 | 0.8674 | 0.7654 | 0.802 | 0.8371 | 0.8674 | ratio | met on the schematic |
 | crossing_fall | at least 0.55 | 0.7445 | 0.7832 | 0.7952 | 0.8366 | 0.7446 | 0.7832 | 0.7952 | 0.8366 | ratio | met on the schematic |
-| startup_time | at most 100 | 20.74 | 30.5 | 20.18 | 30.7 | 20.71 | 29.54 | 20.21 | 30.7 | us | met on the schematic |
+| startup_time | at most 100 | 29.72 | 39.91 | 30.12 | 40.64 | 29.72 | 39.9 | 30.22 | 40.63 | us | met on the schematic |
+| startup_current | at most 1.5 | 1.031 | 1.03 | 1.036 | 1.033 | 1.031 | 1.03 | 1.036 | 1.033 | ratio | met on the schematic |
 | bias_saturation | at least 0.05 | 0.09495 | 0.144 | 0.1358 | 0.1583 | 0.09495 | 0.144 | 0.1358 | 0.1583 | V | met on the schematic |
-| vcas_diode_current | at least 0.95, at most 1.05 | 0.9848 | 0.9893 | 0.9899 | 0.9898 | 0.9848 | 0.9893 | 0.9899 | 0.9898 | ratio | met on the schematic |
+| vcas_diode_current | at least 0.95, at most 1.05 | 0.9848 | 0.9893 | 0.9899 | 0.9897 | 0.9848 | 0.9893 | 0.9899 | 0.9897 | ratio | met on the schematic |
 | bias.vcas_v | | 1.085 | 1.157 | 1.163 | 1.237 | 1.085 | 1.157 | 1.163 | 1.237 | | information |
 | bias.vbn_v | | 0.8075 | 0.7932 | 0.8638 | 0.8494 | 0.8075 | 0.7932 | 0.8638 | 0.8494 | | information |
 | fullscale.outp_ratio | | 0.9999 | 1 | 0.9998 | 0.9999 | 0.9999 | 1 | 0.9998 | 0.9999 | | information |
@@ -81,7 +83,8 @@ The tables were written by scripts/crossings_table.py from the runs build/crossi
 | switch_saturation_1023 | at least 0 | 0.2577 | 0.09203 | 0.05248 | 0.3594 | 0.2726 | V | met on the schematic |
 | crossing_rise | at least 0.55 | 0.8132 | 0.8459 | 0.8073 | 0.8114 | 0.8136 | ratio | met on the schematic |
 | crossing_fall | at least 0.55 | 0.7778 | 0.8126 | 0.7834 | 0.7878 | 0.7894 | ratio | met on the schematic |
-| startup_time | at most 100 | 22.51 | 32.79 | 30.57 | 21.91 | 22.33 | us | met on the schematic |
+| startup_time | at most 100 | 30.13 | 40.86 | 38.58 | 39.64 | 36.87 | us | met on the schematic |
+| startup_current | at most 1.5 | 1.035 | 1.031 | 1.029 | 1.036 | 1.036 | ratio | met on the schematic |
 | bias_saturation | at least 0.05 | 0.103 | 0.159 | 0.138 | 0.1263 | 0.1478 | V | met on the schematic |
 | vcas_diode_current | at least 0.95, at most 1.05 | 0.9808 | 0.9811 | 0.9854 | 1.014 | 1.009 | ratio | met on the schematic |
 | bias.vcas_v | | 1.188 | 1.28 | 1.192 | 1.123 | 1.195 | | information |
@@ -112,5 +115,6 @@ Every crossing meets the settling row with at least 5.9 ns to spare. The VBN kic
 - The fullscale rows miss at the IREF crossings by construction, because full scale is 1023 x IREF / 8 and the rows hold the nominal 10 mA. The ratio to 1023 x IREF / 8 stays within 0.0002 of 1 at every crossing.
 - The least cascode margin is 75 mV at ss, 85 C with IREF 10 % high (53 mV with the switches at L 0.15 um, whose common node sat lower). A higher IREF raises VCAS and lowers the switch common nodes together, so the datasheet range should not be widened past +10 % without moving VCAS.
 - The least switch margin is 52 mV at sf, 85 C, 1.62 V with IREF high, and 110 mV there at nominal IREF (79 and 132 mV at L 0.15 um). The longer switch trades some of its own margin for the cascode's (note "Output stage for 10 MHz SFDR").
+- With the start-up diodes in dac_bias, power-up draws at most 1.036 times its settled AVDD current at every crossing, and the bias takes 29.7 to 42.3 us to reach its band, about 10 us more than before, because VBN no longer overshoots and no longer speeds up VCAS.
 - The first run after the array was drawn could not read the element margins, because the extracted array renumbers its devices. The bias bench now reads replicas held at the bus voltages (note "Bias bench on the extracted array").
 - With 240 pF on VCAS, the settle bench refused ff_hot_1v62_rhigh with a VBN kick of -23.8 uV against its 20 uV bound. We raised the VCAS decoupling to 480 pF and the VBN decoupling to 100 pF (note "VBN kick after a code step").

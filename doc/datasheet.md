@@ -40,15 +40,15 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| unit sigma(I)/I, 30 fixed-seed samples | at most 1.0 % | 0.437 % | | | | extracted array, mismatch bench |
+| unit sigma(I)/I, 30 fixed-seed samples | at most 1.0 % | 0.338 % | | | | extracted array, mismatch bench |
 | 64-code MSB staircase, worst settled sample against the endpoint line (LSB) | at most 1 | 0.0035 | 0.0050 | 0.0071 | 0.0029 | extracted array, staircase bench |
 | 511 to 512 settling into 0.5 LSB (ns) | at most 8 | 1.06 | 2.12 | 1.40 | 0.87 | extracted array, settle bench |
 | power at 100 MS/s (mW) | at most 48 | 19.56 | | | | extracted array, whole bench |
 | 24 ten-bit codes through the logic, worst settled sample (LSB) | at most 1 | 0.0031 | | | | extracted array, whole bench |
 | INL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.352 | 0.379 | 0.335 | 0.337 | model |
 | DNL, 99th percentile of 500 seeds (LSB) | at most 0.5 | 0.149 | 0.154 | 0.145 | 0.145 | model |
-| SFDR, 10 MHz at 100 MS/s, 1st percentile of 500 seeds, from period integrals (dBc) | at least 60 | 67.7 | 67.2 | 65.0 | 68.4 | model |
-| model against the transistors' 64-code DC staircase, rms (LSB) | at most 0.3 | 0.0002 | 0.0003 | 0.0005 | 0.0004 | model and extracted array, model bench |
+| SFDR, 10 MHz at 100 MS/s, 1st percentile of 500 seeds, from period integrals (dBc) | at least 60 | 67.8 | 67.3 | 65.1 | 68.5 | model |
+| model against the transistors' 64-code DC staircase, rms (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0003 | 0.0002 | model and extracted array, model bench |
 | stretch: INL, 99th percentile (LSB) | at most 0.3 | 0.352 | 0.379 | 0.335 | 0.337 | model, missed |
 | stretch: SFDR, 1 MHz, from period integrals (dBc) | at least 70 | 73.1 | 71.8 | 73.8 | 73.8 | model |
 | logic bench failures | 0 | 0 | | | | Icarus, RTL and model |
@@ -63,30 +63,32 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | cascode Vds - Vdsat (mV) | at least 50 | 364 | 234 | 115 | 504 | bias bench |
 | weight-16 switch Vds - Vdsat (mV) | at least 0 | 310 | 309 | 150 | 316 | bias bench |
 | switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.822, 0.793 | 0.812, 0.774 | 0.846, 0.813 | 0.813, 0.788 | crossing bench |
-| SFDR of a full-scale 10.94 MHz tone through the whole circuit, from period integrals (dBc) | at least 60 | 66.4 | 66.8 | 62.0 | 64.3 | extracted array, tone bench (the other corners outside CI by make tone-corners, ss_hot and ff_hot on the former array pitch) |
-| model's HD3 on the same record against the transistors' (dB apart) | at most 3 | 0.04 | | | | model and extracted array |
-| 126 held-out DC codes predicted from code 0 alone, rms (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0006 | 0.0004 | model and extracted array, model bench |
-| start-up from zero, IREF's arrival to VBN and VCAS within 1 % (us) | at most 100 | 22.2 | 22.6 | 32.6 | 22.3 | startup bench |
+| SFDR of a full-scale 10.94 MHz tone through the whole circuit, from period integrals (dBc) | at least 60 | 66.4 | 66.8 | 65.3 | 66.9 | extracted array, tone bench (the other corners outside CI by make tone-corners on this tree) |
+| model's HD3 on the same record against the transistors' (dB apart) | at most 3 | 0.14 | | | | model and extracted array |
+| 126 held-out DC codes predicted from code 0 alone, rms (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0004 | 0.0002 | model and extracted array, model bench |
+| start-up from zero, IREF's arrival to VBN and VCAS within 1 % (us) | at most 100 | 35.3 | 31.4 | 42.3 | 38.1 | startup bench |
+| peak AVDD current during power-up at code 1023 over its settled value | at most 1.5 | 1.036 | 1.035 | 1.033 | 1.036 | startup bench |
+| common-node capacitance of a weight-16 source (pF) | at most 1.10 at ss_hot | | | 1.059 | | model bench, extracted array |
 | bias block's own devices, Vds - Vdsat (mV) | at least 50 | 146 | 120 | 173 | 137 | bias bench |
 | VCAS diode current over 2 x IREF / 8 | 0.95 to 1.05 | 1.001 | 0.984 | 0.986 | 1.011 | bias bench |
 | elements off their assigned bus | 0 | 0 | | | | element checker, extracted array |
 | full scale with the bias grounded at the array's AVSS pin (mA) | 9.8 to 10.2 | 9.976 | 9.970 | 9.978 | 9.981 | array extracted with wire resistance |
 | spread of the element source voltages (mV) | at most 0.2 | 0.078 | 0.078 | 0.078 | 0.078 | array extracted with wire resistance |
 
-The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.04 to 0.08 LSB. The gradient alone gives 0.251 LSB, and the layout's own pattern from the array extracted with wire resistance gives 0.0014 LSB alone and 0.20 to 0.28 LSB with the mismatch. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge still sets HD3, lowest at ss_hot where 1 + A is 62.
+The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.04 to 0.08 LSB. A trade on the model bench chose a unit of 3.2 times the area, drawn on its side with the bus trunks in a channel through the middle of the array, which gives 0.260 to 0.286 LSB with SFDR still at 64.3 dBc or more; that array is not drawn yet (note "Array trade for the stretch INL row"). The gradient alone gives 0.251 LSB, and the layout's own pattern from the array extracted with wire resistance gives 0.0014 LSB alone and 0.20 to 0.28 LSB with the mismatch. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge still sets HD3, lowest at ss_hot where 1 + A is 62.
 
 The model's parameters, as measured by the model bench:
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| unit current (uA) | 9.806 | 9.811 | 9.800 | 9.804 |
-| unit spread, 1024 elements of one fixed-seed draw (%) | 0.455 | 0.549 | 0.398 | 0.401 |
-| element output resistance through its switch (Gohm) | 2.00 | 2.04 | 0.95 | 1.37 |
+| unit current (uA) | 9.804 | 9.808 | 9.799 | 9.802 |
+| unit spread, 1024 elements of one fixed-seed draw (%) | 0.455 | 0.549 | 0.397 | 0.401 |
+| element output resistance through its switch (Gohm) | 6.96 | 5.86 | 2.21 | 6.85 |
 | load resistance (ohm) | 50.09 | 54.60 | 61.00 | 46.08 |
-| step delay from CK rising (ns) | 0.32 | 0.56 | 0.49 | 0.17 |
-| step time constant (ns) | 0.19 | 0.17 | 0.22 | 0.27 |
-| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.010 | 1.049 | 1.061 | 0.979 |
-| switch gain 1 + A at mid-scale, weight 16 | 69.3 | 75.8 | 62.0 | 66.0 |
+| step delay from CK rising (ns) | 0.42 | 0.64 | 0.59 | 0.33 |
+| step time constant (ns) | 0.11 | 0.12 | 0.16 | 0.10 |
+| common-node capacitance of a weight-16 source, with its coupling to the other buses (pF) | 1.010 | 1.048 | 1.059 | 0.979 |
+| switch gain 1 + A at mid-scale, weight 16 | 69.5 | 76.0 | 62.3 | 66.2 |
 
 Output current noise of I(OUTP) - I(OUTN), from a .noise analysis of the DC state (`signoff sim signoff/dac.toml noise`, extracted array, the other blocks as schematics, note "Output current noise"), in pA/sqrt(Hz):
 
@@ -96,6 +98,16 @@ Output current noise of I(OUTP) - I(OUTN), from a .noise analysis of the DC stat
 | 512, 10 MHz | 47.9 | 45.5 | 49.9 | 50.2 |
 | 1023, 1 MHz | 188.7 | 212.8 | 174.5 | 176.2 |
 | 1023, 10 MHz | 50.6 | 49.2 | 52.1 | 52.4 |
+
+## Design review findings
+
+The fourth review of the design, on the plan beyond the specification, raised these findings for the block as it stands (doc/design_review.rst has every row).
+
+| finding | test | result |
+|---|---|---|
+| E1. The stretch INL row needs about 2.8 times the unit area, and longer buses would cost SFDR through the common-node capacitance | model bench on trial arrays at every corner and at ss_hot with IREF 10 % high (`make array-trade`), and a row on C_com at ss_hot | a unit on its side with a central trunk channel meets both on the model (0.286 LSB, 64.3 dBc at worst); not drawn yet, so the stretch row stays missed; C_com 1.059 pF against 1.10 pF |
+| E5. Power-up overshot VBN and drew about 2.4 times full scale | startup bench at code 1023 with the outputs loaded, row on the peak AVDD current | met: at most 1.036 times settled at every corner and crossing, after start-up diodes in dac_bias |
+| E6. Tone at ss_hot and ff_hot, glitch area, gradient-convention figures, noise | `make tone-corners`, the settle bench's glitch impulse, the noise bench | tone 65.3 and 66.9 dBc at ss_hot and ff_hot; glitch 1.60 pV s at tt; figures above |
 
 ## Curves
 
