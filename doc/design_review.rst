@@ -222,4 +222,4 @@ The plan was reviewed by reading before any circuit was drawn, and again after t
      - minor
      - ``make tone-corners`` rerun on the final tree. The settle bench prints the glitch impulse in pV s. The datasheet takes the convention figures of the CI run. A .noise bench of the DC core gives the output current noise at codes 512 and 1023.
      - ``make tone-corners`` (outside CI), ``make glitch-10p`` against the settle bench at tt, the noise bench at every corner (``signoff sim signoff/dac.toml noise``, outside CI, since no row reads it).
-     - Met on transistors: ``make tone-corners`` on this tree gives 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot (run build/tone_corners), and CI 66.4 dBc at tt, so the 66 dBc aim is missed only at ss_hot. Glitch at tt 2.01 LSB and 1.60 pV s, against 1.94 LSB and 1.57 pV s with ``tran 10p``; the growth comes from the gates' coupling through the wider switches and the binary pairs' later crossing (note "Glitch of the 511 to 512 step"). Convention figures 0.405 to 0.444 LSB row-major and 1.037 to 1.043 LSB quadratic alone. Noise 45.5 to 53.7 pA/sqrt(Hz) at code 512 and up to 212.8 pA/sqrt(Hz) at code 1023 and 1 MHz, where the shared bias adds its own (note "Output current noise"). ngspice's transient is noiseless, so no transient bench sees it.
+     - Met on transistors: ``make tone-corners`` on this tree gives 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot (run build/tone_corners on commit eecaada, whose circuit equals this tree's), and CI 66.4 dBc at tt, so the 66 dBc aim is missed only at ss_hot. Glitch at tt 2.01 LSB and 1.60 pV s, against 1.94 LSB and 1.57 pV s with ``tran 10p``; the growth comes from the gates' coupling through the wider switches and the binary pairs' later crossing (note "Glitch of the 511 to 512 step"). Convention figures 0.405 to 0.444 LSB row-major and 1.037 to 1.043 LSB quadratic alone. Noise 45.5 to 53.7 pA/sqrt(Hz) at code 512 and up to 212.8 pA/sqrt(Hz) at code 1023 and 1 MHz, where the shared bias adds its own (note "Output current noise"). ngspice's transient is noiseless, so no transient bench sees it.

@@ -115,6 +115,8 @@ Printed for information by the same run:
 | INL of the gradient alone, 99th percentile, own-axis and row-major scale (LSB) | 0.251, 0.371 | | | | model, the same at every corner |
 | tone: HD2, HD5, and SFDR from settled samples and from the ideal codes (dBc) | -82.2, -87.7, 72.8, 72.8 | | | | tone |
 
+The element output resistance and the step delay and time constant in the previous README came from an earlier run. The model bench on commit 6242c6d, before any change recorded here, gives 7.38 Gohm, 0.42 ns and 0.11 ns at tt (run build/old_model), close to the figures above. The start-up diodes add devices to dac_bias, so the kit's mismatch draws shift. That is why the mismatch bench's unit_sigma moved from 0.437 % to 0.338 % and the model's SFDR by about 0.1 dB.
+
 SFDR at 10 MHz now meets the 60 dBc row at every corner on the model (65.0 to 68.4 dBc) and at tt on transistors (66.4 dBc), with the model's HD3 within 0.1 dB of the transistors'. Outside CI, `make tone-corners` on the tree before the pitch change gave 62.0 dBc at ss_hot and 64.3 dBc at ff_hot (transistors, run build/tone_corners_a); On the tree of this CI run the tone at ss_cold gave 66.8 dBc (run build/tone_corners_c, logic under d_cosim). HD3 still sets SFDR everywhere, and the 66 dBc that the budget aims at is missed at ss_hot (65.0 dBc on the model), where 1 + A is lowest. An active cascode under each output does not fit the 1.62 V headroom (same note).
 
 The staircase at tt and its error against the endpoint line (staircase bench, extracted array, the same CI run):
@@ -135,7 +137,7 @@ The fourth design review, on the plan beyond the specification, asked for these 
 |---|---|---|
 | E1. The stretch INL row needs about 2.8 times the unit area, and longer buses would cost SFDR through the common-node capacitance | `make array-trade`: the model bench on today's array and 14 trials at the four corners and at ss_hot with IREF 10 % high (model, today's extraction resized, bus capacitance scaled from its extracted capacitance per um); row common_node_capacitance at ss_hot in CI | The chosen trial (unit W 8.94 um, L 9.30 um on its side, trunks in a channel between columns 16 and 17) gives 0.260 to 0.286 LSB and at least 64.3 dBc with C_com 1.094 pF at ss_hot (note "Array trade for the stretch INL row"). It is not drawn yet, so inl_stretch still reads 0.335 to 0.379 LSB and stays pending. C_com reads 1.059 pF against the 1.10 pF row in this CI run |
 | E5. Power-up overshot VBN to 1.41 V and drew about 2.4 times full scale | startup bench at code 1023 with the switches and loads, row startup_current at every corner in CI and at the 17 crossings (run build/crossings_bias, note "Power-up current") | Met after eight start-up diodes were added to dac_bias: peak AVDD current 1.033 to 1.036 times settled at the corners and 1.029 to 1.036 at the crossings, VBN at most 64 mV above its operating point. The start-up fault still fails startup_time. Wake from sleep is not run, since no sleep mode exists |
-| E6. The tone at ss_hot and ff_hot on the final tree, the glitch area, the datasheet's convention figures and a noise figure | `make tone-corners` (run build/tone_corners), the settle bench's glitch impulse and `make glitch-10p`, the noise bench at every corner (`signoff sim signoff/dac.toml noise`, outside CI, since no row reads it) | Tone 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot on this tree (transistors, extracted array, outside CI). Glitch at tt 1.60 pV s (1.57 pV s with `tran 10p`, note "Glitch of the 511 to 512 step"). Output noise in the datasheet (note "Output current noise") |
+| E6. The tone at ss_hot and ff_hot on the final tree, the glitch area, the datasheet's convention figures and a noise figure | `make tone-corners` (run build/tone_corners on commit eecaada, whose circuit equals this tree's), the settle bench's glitch impulse and `make glitch-10p`, the noise bench at every corner (`signoff sim signoff/dac.toml noise`, outside CI, since no row reads it) | Tone 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot on this tree (transistors, extracted array, outside CI). Glitch at tt 1.60 pV s (1.57 pV s with `tran 10p`, note "Glitch of the 511 to 512 step"). Output noise in the datasheet (note "Output current noise") |
 
 ### CPU time and memory
 

@@ -63,7 +63,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | cascode Vds - Vdsat (mV) | at least 50 | 364 | 234 | 115 | 504 | bias bench |
 | weight-16 switch Vds - Vdsat (mV) | at least 0 | 310 | 309 | 150 | 316 | bias bench |
 | switch gates' crossing level, rising and falling (fraction of the swing) | at least 0.55 | 0.822, 0.793 | 0.812, 0.774 | 0.846, 0.813 | 0.813, 0.788 | crossing bench |
-| SFDR of a full-scale 10.94 MHz tone through the whole circuit, from period integrals (dBc) | at least 60 | 66.4 | 66.8 | 65.3 | 66.9 | extracted array, tone bench (the other corners outside CI by make tone-corners on this tree) |
+| SFDR of a full-scale 10.94 MHz tone through the whole circuit, from period integrals (dBc) | at least 60 | 66.4 | 66.8 | 65.3 | 66.9 | extracted array, tone bench (the other corners outside CI by make tone-corners, run build/tone_corners on commit eecaada, whose circuit equals this tree's) |
 | model's HD3 on the same record against the transistors' (dB apart) | at most 3 | 0.14 | | | | model and extracted array |
 | 126 held-out DC codes predicted from code 0 alone, rms (LSB) | at most 0.3 | 0.0002 | 0.0002 | 0.0004 | 0.0002 | model and extracted array, model bench |
 | start-up from zero, IREF's arrival to VBN and VCAS within 1 % (us) | at most 100 | 35.3 | 31.4 | 42.3 | 38.1 | startup bench |
