@@ -117,7 +117,7 @@ Printed for information by the same run:
 
 The element output resistance and the step delay and time constant in the previous README came from an earlier run. The model bench on commit 6242c6d, before any change recorded here, gives 7.38 Gohm, 0.42 ns and 0.11 ns at tt (run build/old_model), close to the figures above. The start-up diodes add devices to dac_bias, so the kit's mismatch draws shift. That is why the mismatch bench's unit_sigma moved from 0.437 % to 0.338 % and the model's SFDR by about 0.1 dB.
 
-SFDR at 10 MHz now meets the 60 dBc row at every corner on the model (65.0 to 68.4 dBc) and at tt on transistors (66.4 dBc), with the model's HD3 within 0.1 dB of the transistors'. Outside CI, `make tone-corners` on the tree before the pitch change gave 62.0 dBc at ss_hot and 64.3 dBc at ff_hot (transistors, run build/tone_corners_a); On the tree of this CI run the tone at ss_cold gave 66.8 dBc (run build/tone_corners_c, logic under d_cosim). HD3 still sets SFDR everywhere, and the 66 dBc that the budget aims at is missed at ss_hot (65.0 dBc on the model), where 1 + A is lowest. An active cascode under each output does not fit the 1.62 V headroom (same note).
+SFDR at 10 MHz meets the 60 dBc row at every corner on the model (65.1 to 68.5 dBc) and at tt on transistors (66.4 dBc), with the model's HD3 within 0.14 dB of the transistors'. Outside CI, `make tone-corners` gave 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot (transistors, extracted array, run build/tone_corners on commit eecaada, whose circuit equals this tree's), against 62.0 and 64.3 dBc at ss_hot and ff_hot on the former pitch. HD3 still sets SFDR everywhere, and the 66 dBc that the budget aims at is missed at ss_hot (65.1 dBc on the model, 65.3 dBc on transistors), where 1 + A is lowest. An active cascode under each output does not fit the 1.62 V headroom (note "Output stage for 10 MHz SFDR").
 
 The staircase at tt and its error against the endpoint line (staircase bench, extracted array, the same CI run):
 
