@@ -36,7 +36,7 @@ Both SFDR figures, on the model and on transistors, are taken from each clock pe
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| unit_sigma, sigma(I)/I over 30 fixed-seed samples | at most 1.0 % | 0.338 % | | | | extracted array, mismatch bench, in both configurations |
+| unit_sigma, sigma(I)/I of one element, B0, over 30 fixed-seed samples | at most 1.0 % | 0.338 % | | | | extracted array, mismatch bench, in both configurations |
 | staircase, worst settled sample of the 64-code MSB staircase (LSB) | at most 1 | 0.0035 | 0.0050 | 0.0071 | 0.0029 | extracted array, staircase bench, logic under d_cosim |
 | settling, 511 to 512 into 0.5 LSB (ns) | at most 8 | 1.06 | 2.12 | 1.40 | 0.87 | extracted array, settle bench |
 | power at 100 MS/s (mW) | at most 48 | 19.56 | | | | extracted array, whole bench |
@@ -50,6 +50,8 @@ Both SFDR figures, on the model and on transistors, are taken from each clock pe
 | logic_bench, logic_codes, logic_reset | 0, at least 64, 0 | 0, 64, 0 | | | | Icarus: RTL and model, reset test on RTL and kit-cell netlist |
 | logic_setup, logic_hold (ns) | at least 0 | 1.269, 0.207 | | | | OpenROAD flow, slow and fast libraries, 5 % derate |
 | logic_routing | 0 | 0 | | | | OpenROAD flow |
+
+The unit_sigma row reads a single element, B0. The unit's mismatch is the spread of all 1024 elements within one fixed-seed draw: 0.455 % at tt and 0.397 to 0.549 % over the corners (model bench, same run). The model draws each seed's element errors with that spread, so the inl and dnl rows carry it.
 
 The project's own rows, from the same run:
 
@@ -115,7 +117,7 @@ Printed for information by the same run:
 | INL of the gradient alone, 99th percentile, own-axis and row-major scale (LSB) | 0.251, 0.371 | | | | model, the same at every corner |
 | tone: HD2, HD5, and SFDR from settled samples and from the ideal codes (dBc) | -82.2, -87.7, 72.8, 72.8 | | | | tone |
 
-The element output resistance and the step delay and time constant in the previous README came from an earlier run. The model bench on commit 6242c6d, before any change recorded here, gives 7.38 Gohm, 0.42 ns and 0.11 ns at tt (run build/old_model), close to the figures above. The start-up diodes add devices to dac_bias, so the kit's mismatch draws shift. That is why the mismatch bench's unit_sigma moved from 0.437 % to 0.338 % and the model's SFDR by about 0.1 dB.
+The element output resistance and the step delay and time constant in the previous README came from an earlier run. The model bench on commit 6242c6d, before any change recorded here, gives 7.38 Gohm, 0.42 ns and 0.11 ns at tt (run build/old_model), close to the figures above. The start-up diodes add devices to dac_bias, so the kit's mismatch draws shift, which moved the model's SFDR by about 0.1 dB; the unit_sigma figure, one element over 30 seeds, moves from draw to draw.
 
 SFDR at 10 MHz meets the 60 dBc row at every corner on the model (65.1 to 68.5 dBc) and at tt on transistors (66.4 dBc), with the model's HD3 within 0.14 dB of the transistors'. Outside CI, `make tone-corners` gave 66.8, 65.3 and 66.9 dBc at ss_cold, ss_hot and ff_hot (transistors, extracted array, run build/tone_corners on commit eecaada, whose circuit equals this tree's), against 62.0 and 64.3 dBc at ss_hot and ff_hot on the former pitch. HD3 still sets SFDR everywhere, and the 66 dBc that the budget aims at is missed at ss_hot (65.1 dBc on the model, 65.3 dBc on transistors), where 1 + A is lowest. An active cascode under each output does not fit the 1.62 V headroom (note "Output stage for 10 MHz SFDR").
 

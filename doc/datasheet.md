@@ -40,7 +40,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| unit sigma(I)/I, 30 fixed-seed samples | at most 1.0 % | 0.338 % | | | | extracted array, mismatch bench |
+| unit sigma(I)/I of one element, B0, 30 fixed-seed samples | at most 1.0 % | 0.338 % | | | | extracted array, mismatch bench |
 | 64-code MSB staircase, worst settled sample against the endpoint line (LSB) | at most 1 | 0.0035 | 0.0050 | 0.0071 | 0.0029 | extracted array, staircase bench |
 | 511 to 512 settling into 0.5 LSB (ns) | at most 8 | 1.06 | 2.12 | 1.40 | 0.87 | extracted array, settle bench |
 | power at 100 MS/s (mW) | at most 48 | 19.56 | | | | extracted array, whole bench |
@@ -74,6 +74,8 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | elements off their assigned bus | 0 | 0 | | | | element checker, extracted array |
 | full scale with the bias grounded at the array's AVSS pin (mA) | 9.8 to 10.2 | 9.976 | 9.970 | 9.978 | 9.981 | array extracted with wire resistance |
 | spread of the element source voltages (mV) | at most 0.2 | 0.078 | 0.078 | 0.078 | 0.078 | array extracted with wire resistance |
+
+The unit sigma row is a single element, B0, over 30 fixed seeds. The unit's mismatch, to use for an INL estimate, is the spread of the 1024 elements within one fixed-seed draw: 0.455 % at tt and 0.397 to 0.549 % over the corners (model bench, the model's parameters below).
 
 The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.04 to 0.08 LSB. A trade on the model bench chose a unit of 3.2 times the area, drawn on its side with the bus trunks in a channel through the middle of the array, which gives 0.260 to 0.286 LSB with SFDR still at 64.3 dBc or more; that array is not drawn yet (note "Array trade for the stretch INL row"). The gradient alone gives 0.251 LSB, and the layout's own pattern from the array extracted with wire resistance gives 0.0014 LSB alone and 0.20 to 0.28 LSB with the mismatch. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge still sets HD3, lowest at ss_hot where 1 + A is 62.
 

@@ -54,7 +54,7 @@ The figures below come from `signoff run signoff/dac_array.toml -j 2` on this dr
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation in either cell |
 | LVS | 2,312 devices and 71 ports match in either cell |
-| unit_sigma, 30 samples | 0.00437 (limit 0.010) |
+| unit_sigma, element B0 over 30 samples | 0.00437 (limit 0.010) |
 | element_placement | 0 misplaced of 1,024 elements and 132 dummies |
 | array_swap fault | caught, 2 misplaced |
 | wiring capacitance of dac_array, all nets | 36.4 pF, against 47.8 pF |
