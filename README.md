@@ -51,7 +51,7 @@ Both SFDR figures, on the model and on transistors, are taken from each clock pe
 | logic_setup, logic_hold (ns) | at least 0 | 1.269, 0.207 | | | | OpenROAD flow, slow and fast libraries, 5 % derate |
 | logic_routing | 0 | 0 | | | | OpenROAD flow |
 
-The unit_sigma row reads a single element, B0. The unit's mismatch is the spread of all 1024 elements within one fixed-seed draw: 0.455 % at tt and 0.397 to 0.549 % over the corners (model bench, same run). The model draws each seed's element errors with that spread, so the inl and dnl rows carry it.
+The unit_sigma row reads a single element, B0. The unit's mismatch is the spread of all 1024 elements within one fixed-seed draw: 0.455 % at tt and 0.397 to 0.549 % over the corners, from the model bench's DC run of the extracted array with the kit's mismatch (transistors, same run). The model draws each seed's element errors with that spread, so the inl and dnl rows carry it.
 
 The project's own rows, from the same run:
 
@@ -104,8 +104,8 @@ Printed for information by the same run:
 | lowest common node during the crossing steps (V) | 0.890 | 0.649 | 0.697 | 1.134 | crossing |
 | latch delay, CK to the gates' crossing (ns) | 0.64 | 0.98 | 0.92 | 0.49 | crossing |
 | VCAS, VBN (V) | 1.167, 0.827 | 1.163, 0.853 | 1.243, 0.839 | 1.160, 0.804 | bias |
-| unit current, mean of 1024 elements with the kit's mismatch (uA) | 9.804 | 9.808 | 9.799 | 9.802 | model |
-| unit spread of the same 1024 elements (%) | 0.455 | 0.549 | 0.397 | 0.401 | model |
+| unit current, mean of 1024 elements with the kit's mismatch (uA) | 9.804 | 9.808 | 9.799 | 9.802 | model bench, DC run of the extracted array |
+| unit spread of the same 1024 elements (%) | 0.455 | 0.549 | 0.397 | 0.401 | model bench, DC run of the extracted array |
 | element output resistance through its switch (Gohm) | 6.96 | 5.86 | 2.21 | 6.85 | model |
 | step delay from CK rising and time constant (ns) | 0.42, 0.11 | 0.64, 0.12 | 0.59, 0.16 | 0.33, 0.10 | model |
 | common-node capacitance of a weight-16 source, with its bus coupling (pF) | 1.010 | 1.048 | 1.059 | 0.979 | model |

@@ -75,7 +75,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree, which 
 | full scale with the bias grounded at the array's AVSS pin (mA) | 9.8 to 10.2 | 9.976 | 9.970 | 9.978 | 9.981 | array extracted with wire resistance |
 | spread of the element source voltages (mV) | at most 0.2 | 0.078 | 0.078 | 0.078 | 0.078 | array extracted with wire resistance |
 
-The unit sigma row is a single element, B0, over 30 fixed seeds. The unit's mismatch, to use for an INL estimate, is the spread of the 1024 elements within one fixed-seed draw: 0.455 % at tt and 0.397 to 0.549 % over the corners (model bench, the model's parameters below).
+The unit sigma row is a single element, B0, over 30 fixed seeds. The unit's mismatch, to use for an INL estimate, is the spread of the 1024 elements within one fixed-seed draw: 0.455 % at tt and 0.397 to 0.549 % over the corners, from the model bench's DC run of the extracted array with the kit's mismatch (transistors; the model's parameters below).
 
 The drawn array has no DRC error and matches its schematic in LVS. The stretch INL row is missed at every corner by 0.04 to 0.08 LSB. A trade on the model bench chose a unit of 3.2 times the area, drawn on its side with the bus trunks in a channel through the middle of the array, which gives 0.260 to 0.286 LSB with SFDR still at 64.3 dBc or more; that array is not drawn yet (note "Array trade for the stretch INL row"). The gradient alone gives 0.251 LSB, and the layout's own pattern from the array extracted with wire resistance gives 0.0014 LSB alone and 0.20 to 0.28 LSB with the mismatch. The SFDR rows are taken from each clock period's integral of V(OUTN) - V(OUTP), and the model carries the charge that recharges each source's common node at every step. That charge still sets HD3, lowest at ss_hot where 1 + A is 62.
 
